@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the front end was reviewed before any circuit was drawn, and a
+second set of cases was raised later from the plan and the specification
+alone. The table keeps each finding with the case that shows it, how serious
+it is, what we changed, and the bench or test that now covers it. Findings
+R1 to R9 come from the first review (Design review of the plan), C1 to C3
+from the second. A bench named here is in ``signoff/lna.toml``; "every
+corner" means tt, slow_hot, slow_cold and fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reading A with the detector tapped straight off RFOUT pulls DIN to 0 V,
+       loads the VREF ladder through the VDB tap and drops VG1 by about 106 mV.
+     - serious
+     - DIN is reached only through series MIM caps, every switch sits on the
+       0 V side of its cap, and VDB is a bypassed ladder tap that stays on in
+       every mode.
+     - function bench at every corner, which prints VG1 and DIN in the normal,
+       A, B and off modes (``vg1_*_v``, ``din_*_v``)
+   * - R2
+     - ss, 1.62 V and 120 C with the resistors low gave about 8 to 8.9 dB of
+       S21 and 4.9 to 5.2 dB of noise figure, and that crossing was not a CI
+       corner.
+     - serious
+     - slow_hot takes the resistors and caps low and fast_cold takes them
+       high. Only the interstage tank is resistor loaded, and the tt gain
+       target is 15 dB.
+     - sparams and noise rows at slow_hot. The crossings outside CI have not
+       been run yet and are listed in ``signoff/pending``.
+   * - R3
+     - With an all-MIM reference divider the MIM's absolute spread alone costs
+       1.1 to 1.2 dB of the 1.5 dB estimate budget.
+     - serious
+     - The divider's shunt leg is an inverted nfet_01v8 capacitor (C_N) and
+       every series cap is a count of one MIM unit, so area and edge terms
+       cancel. The 3.6% oxide spread of C_N, which the kit's corners don't
+       vary, is added to the error figure as 0.31 dB.
+     - estimate row at every corner with 8 seeds
+   * - R4
+     - A detector pair offset of 2.38 mV on a 10 mV reading at slow_hot moves
+       the estimate by 1.62 dB.
+     - serious
+     - A common-source preamp inside the detector, shared by both readings so
+       that its gain cancels, lifts the reading. The follower and its replica
+       are sized for about 1 mV worst of 8 seeds.
+     - estimate bench, which prints the residual offset of each seed
+       (``offset_mv``)
+   * - R5
+     - The input coil's DC resistance carries the stack current, puts 40 to
+       80 mV on RFIN and moves the supply current 15 to 20% over temperature
+       with VG1 at the current ZTC point.
+     - serious
+     - The coil model has a DC resistance of wL/(2Q) and a parallel loss
+       resistor. The ztc bench puts the coil in M1's source leg, and RF sources
+       are AC-coupled in every bench.
+     - ztc bench, supply_tempco row, coil test in ``tests/test_coil.py``
+   * - R6
+     - Switching path B stepped DIN by about 0.6 V, which recovered through the
+       bias resistor in 240 to 450 ns.
+     - moderate
+     - The structure of R1, in which no switched node touches DIN's DC level.
+     - reading_settle row at every corner, slow_cold included
+   * - R7
+     - 3.8 dB of noise figure at tt becomes 4.7 to 5.4 dB at slow_hot.
+     - moderate
+     - Target of 3.6 dB at tt and an interstage load of 1 kohm or more.
+     - noise row at slow_hot
+   * - R8
+     - End points alone read 2.30 dB on a gain curve that peaks mid-range and
+       really moves 2.58 to 2.77 dB.
+     - moderate
+     - The tempco bench samples every 20 C from -20 to 120 C and at 27 C.
+     - gain_tempco and supply_tempco rows, ``tests/test_tempco.py``
+   * - R9
+     - The CI time table summed short.
+     - minor
+     - Re-summed, with the estimate bench's 32 runs counted.
+     - CI duration, recorded in the README from each whole run
+   * - C1
+     - A reading held for only about 300 ns has its final value taken at the
+       end of the window, so a slow tail (5% with a 300 ns constant) passes at
+       172 ns while it really settles at 480 ns.
+     - serious
+     - Every reading is held for 1 us. The final value is the mean of the last
+       50 ns, the run fails if the 50 ns before differ by more than the 1%
+       band, and an RF ripple is averaged over ten periods first.
+     - function bench; ``tests/test_signals.py`` plants that tail and a ramp
+   * - C2
+     - A reading started from off could wait for the ladder and VDB, and no
+       bench entered one.
+     - serious
+     - The ladder and VDB stay on in every mode, off included. The function
+       bench enters reading B and reading A from off.
+     - reading_settle row, and the project's rows settle_from_off_b and
+       settle_from_off_a
+   * - C3
+     - The estimate row compared the simulated error alone with 1.5 dB and had
+       no sign convention, so a -2 dB error or a die at the oxide limit passed.
+     - serious
+     - ``estimate.error_db`` is the magnitude of the simulated error plus the
+       0.31 dB oxide term, for every seed and corner.
+     - estimate row, ``tests/test_estimate.py``
