@@ -11,7 +11,10 @@ CORNER ?= tt
 .PHONY: all venv test pytest signoff $(BENCHES:%=bench-%) clean
 
 all: $(BENCHES:%=bench-%)
-	@python3 -m frontend.results $(BENCHES)
+	@for bench in $(BENCHES); do \
+	  echo; echo "## $$bench at $(CORNER)"; \
+	  cat build/signoff/lna.sim.$$bench/spec/table.md; \
+	done
 
 venv: $(VENV)/.installed
 

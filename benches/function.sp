@@ -16,7 +16,7 @@
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 0.2
 vref_src vref_src 0 {vref}
-rvref vref_src vref 1k
+rvref vref_src vref 100
 
 * SoC logic pins: 200 ohm drivers with 1 ns edges, on vdd
 vtest test_src 0 pwl(0 0 {t_a1} 0 {t_a1+tr} {vdd} {t_off1} {vdd} {t_off1+tr} 0 {t_b0} 0 {t_b0+tr} {vdd} {t_off2} {vdd} {t_off2+tr} 0 {t_a0} 0 {t_a0+tr} {vdd})

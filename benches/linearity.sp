@@ -4,7 +4,7 @@
 
 vsupply vdd 0 {vdd}
 vref_src vref_src 0 {vref}
-rvref vref_src vref 1k
+rvref vref_src vref 100
 vtest test 0 0
 ven en_src 0 {vdd}
 ren en_src en 200

@@ -4,7 +4,7 @@
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 0.2
 vref_src vref_src 0 {vref}
-rvref vref_src vref 1k
+rvref vref_src vref 100
 vtest test_src 0 0
 rtest test_src test 200
 ven en_src 0 pwl(0 0 100n {vdd})
