@@ -1,0 +1,49 @@
+* bias_ota: five-transistor OTA with an lvt input pair and its own reference
+.subckt bias_ota inp inn out en en_b vdd vss
+
+* reference, 8 uA
+* switch sized for a drop of a few mV
+xm_ref_switch ref_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 136 kohm in four equal segments for a regular layout
+xr_ref1 ref_top ref_a vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr_ref2 ref_a ref_b vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr_ref3 ref_b ref_c vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr_ref4 ref_c nbias vss sky130_fd_pr__res_high_po w=0.35 l=33
+* long channel, so the tail copies it well
+xm_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, 40 uA
+* five reference units, saturated down to 0.27 V at slow_cold
+xm_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* input pair, one unit against four
+* The output side carries four fifths of the tail and is mirrored four times,
+* so a start-up from VG1 at 0 V slews at four times the tail current.
+* Units of 8/1 run in weak inversion for the highest gm per current.
+xm_inp mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_inn1 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_inn2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_inn3 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_inn4 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* mirror load
+* L = 0.5 puts the diode's drain near VG1 at 1.8 V and keeps the mirror
+* pole well above the loop's unity-gain frequency.
+* The diode is 10% narrower than an output unit. Its drain sits below the
+* output at low supply and above it at high supply, and the skew centres the
+* offset that this leaves, within 4 mV over the corners.
+xm_load_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=7.27 l=0.5 ad=2.11 as=2.11 pd=15.12 ps=15.12
+xm_load_out1 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_load_out2 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_load_out3 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_load_out4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* off state, minimum size since they carry no current
+xm_bias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_mirror_off mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load
+cwire_tail tail vss 5f
+cwire_mirror mirror vss 5f
+
+.ends bias_ota
