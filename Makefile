@@ -8,7 +8,7 @@ BENCHES := sparams noise tempco supply function estimate linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all venv test pytest signoff $(BENCHES:%=bench-%) clean
+.PHONY: all venv test pytest signoff plots $(BENCHES:%=bench-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -38,6 +38,10 @@ signoff: venv
 	done; exit $$status
 
 test: pytest signoff
+
+# datasheet plots, from the tempco and function benches at tt
+plots: bench-tempco bench-function
+	$(PYTHON) -m frontend.plots build/signoff doc
 
 clean:
 	rm -rf build

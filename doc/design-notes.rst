@@ -1,0 +1,103 @@
+Design notes
+============
+
+These notes keep the failures met while the first cut of the front end was
+designed, each with its cause and the fix, and the reasoning behind the chosen
+bias. Every figure names the bench and corner that produced it. All of them
+are schematic figures (no layout exists yet), from ``signoff sim
+signoff/lna.toml BENCH --corner CORNER`` unless a scratch run is named.
+
+Choice of bias
+--------------
+
+M1 and M2 are nfet_01v8 with L = 0.18 um, 32 fingers of 5 um each, and run at
+the same current density. M2 sits in an isolated p-well tied to its source.
+The ztc bench finds each device's ZTC point for drain current and for
+transconductance as the crossing of its -20 C and 120 C curves. M1 is swept in
+applied gate voltage with a copy of the 8.9 nH input coil in its source leg,
+so the coil's DC drop is part of the curve. M2 is swept in its own VGS.
+
+=======  ================  ================  ==================  ==========
+Device   ZTC for gm (V)    ZTC for Id (V)    In-circuit bias (V)  Margin (mV)
+=======  ================  ================  ==================  ==========
+M1       0.789             0.930             VG1 = 0.897          33.2
+M2       0.816             0.976             VGS2 = 0.854         37.3
+=======  ================  ================  ==================  ==========
+
+(ztc bench at tt, first cut.) We sit in the upper half of M1's window on
+purpose. Between the two points the current rises with temperature while gm
+at fixed current falls, and the rising current is what holds gm2 against the
+falling mobility. Moving VG1 up toward the Id point flattens the current but
+lets the gain fall further with temperature, so gain change and current
+change trade directly. At 0.897 V the tempco bench at tt gives a gain change
+of 2.30 dB (limit 2.5) and a supply current change of 10.9% (limit 15), which
+leaves both rows met with a thin margin on the gain. About 0.9 dB of the gain
+change is the interstage coil's Q fall, which the poly load's tempco barely
+offsets.
+
+Failures and fixes
+------------------
+
+M2 below its transconductance ZTC point
+  With L = 0.15 um, which gave about 0.5 dB better noise figure at slow_hot,
+  M2's in-circuit VGS fell below its gm ZTC point, so its margin was
+  negative. L = 0.18 um for both devices puts M2 37.3 mV inside (ztc bench,
+  tt).
+
+VG2 out of headroom with M2's body on VSS
+  With M2's body at VSS the body effect raised its VGS enough that VG2 no
+  longer fit under a 1.62 V supply. M2 now sits in an isolated p-well tied to
+  its source, and the replica's M2 copy does the same. The p-well to deep
+  n-well junction is not in the schematic yet.
+
+Gain target of 15 dB at tt
+  Reaching the plan's 15 dB at tt cost gain flatness over temperature. The
+  first cut settles at 14.2 dB at tt (sparams), which still leaves
+  10.8 dB at slow_hot against the 9 dB limit.
+
+OTA start-up slew limited
+  The first symmetric OTA with a 40 uA tail took 169 ns to bring VG1 up in
+  a scratch run with 5 pF of load. A 1:4 input pair with a matching 1:4
+  mirror slews at four times the tail current and starts in 37 ns
+  (stability bench, ``vg1_startup_ns``, tt).
+
+OTA systematic offset
+  Pair and mirror ratios drawn as one wide device against one narrow device
+  gave -4 to -10 mV of offset, because the kit's threshold depends on total
+  width. Repeated unit instances cut that to -1 to -6 mV. Once VG1 moved from
+  0.80 to 0.897 V the unequal drain voltages gave -1.6 to -7.9 mV, and L =
+  0.5 um pfets with the diode side drawn 10% narrower brought it to within
+  3.6 mV at the four corners (stability bench, ``vg1_error_mv``).
+
+Replica current off ratio
+  With a w = 8 enable switch the replica's source dropped 34 mV against the
+  core's 22 mV across its input coil, so the current ratio was 12.2 instead
+  of 10.7 and the replica's middle node was 8 to 13 mV away from the core's.
+  A w = 10 switch stands in for the coil's drop and brings the mismatch to
+  within 2.6 mV at tt and 15 mV at fast_cold (scratch operating points).
+
+Crossing decks at the wrong supply
+  Scratch crossing decks made from signoff's run decks kept its trailing
+  ``.param vdd`` line, so every case ran at 1.98 V. They were rebuilt with
+  the header swapped in full, and the crossings below come from those.
+
+Crossings outside CI
+--------------------
+
+The shortest benches were run once at the crossings that the plan lists, on
+scratch copies of the benches with the corner header replaced. None of these
+is in CI.
+
+* sparams and noise: every crossing met. The tightest cases are fs at 120 C
+  and 1.62 V with the passives low (S21 10.43 dB, noise figure 4.58 dB) and
+  ss at 120 C and 1.62 V with the passives high (noise figure 4.79 dB). The
+  second is worse than CI's slow_hot (4.44 dB), so for this design the low
+  passives are not the worst case for noise.
+* stability: phase margin 70.5 to 77.9 deg and VG1 within 4.6 mV of its tap
+  over sf and fs at both temperatures, ff at 120 C, and each CI corner with
+  the passives at the opposite extreme.
+* VG1 misses its 5 mV budget at 120 C and 1.98 V, +8.6 mV at tt and +8.8 mV
+  at ff. The five-transistor OTA's diode-side drain moves about 0.8 V between
+  cold at low supply and hot at high supply, and 35 dB of loop gain leaves
+  about 12 mV of spread. This is not a CI corner and no row holds it; it is
+  listed in ``signoff/pending``.
