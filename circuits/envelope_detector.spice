@@ -1,0 +1,54 @@
+* envelope_detector: preamp and square-law source follower with an offset replica
+.subckt envelope_detector din vdb det detref en en_b vdd vss
+
+* preamp gate bias
+* 20 kohm, far above the 2.45 GHz reactance of din, settles din in about 8 ns
+xrbias vdb din vss sky130_fd_pr__res_high_po w=1 l=60
+
+* common-source preamp
+* wide for gm at 0.4 mA with the gate at vdb, six fingers to share the drains
+xmpre pout din vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 1.5 kohm, corner near 1.4 GHz, leaves follower headroom at 1.62 V
+xrload supply pout vss sky130_fd_pr__res_high_po w=2 l=8
+* enable header, under 20 mV drop
+xmhead supply en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* enable charge compensation
+* At enable, pout rises by about 1 V and the preamp's gate-drain overlap pushes charge into din,
+* which it can only return through vdb. vdb recovers through its ladder in over 100 ns, so the
+* 9 fF from en_b takes that charge back at the same edge, to within a third at every corner.
+xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* sink reference
+* The sinks take their gate from this local diode and never from vdb. Their gate charge
+* would otherwise kick vdb at every enable, and vdb recovers too slowly through its ladder.
+* 170 kohm sets about 5 uA
+xrsink supply sinkbias vss sky130_fd_pr__res_high_po w=0.5 l=260
+* same size as the sinks
+xmsinkdiode sinkbias sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* detector follower
+* wide and short for weak inversion with little gate load on the preamp, 10 um2 for offset
+xmfollow vdd pout sense vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long and in strong inversion, so its mismatch reaches the reading divided down
+xmsink sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold cap, 0.47 pF, a 140 ohm RF ground at the follower source
+xhold sense vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 5 kohm into the 1 pF pin load keeps the 2.45 GHz ripple under 1% of a reading
+xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
+
+* replica
+* 20 kohm and 60 fF pass the preamp's DC and take the tone down about 28 dB
+xrfilter pout filtered vss sky130_fd_pr__res_high_po w=1 l=60
+xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* copies of the follower side, device for device
+xmreplica vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsinkref senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdref senseref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xroutref senseref detref vss sky130_fd_pr__res_high_po w=1 l=15
+
+* wire loads
+cwire_din din vss 10f
+cwire_pout pout vss 5f
+
+.ends envelope_detector
