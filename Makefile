@@ -39,9 +39,9 @@ signoff: venv
 
 test: pytest signoff
 
-# datasheet plots, from the tempco and function benches at tt
-plots: bench-tempco bench-function
-	$(PYTHON) -m frontend.plots build/signoff doc
+# datasheet plots, from the tempco and function records of the last whole run
+plots: venv
+	$(PYTHON) -m frontend.plots build/signoff/lna/spec doc
 
 clean:
 	rm -rf build

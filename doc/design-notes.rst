@@ -81,6 +81,55 @@ Crossing decks at the wrong supply
   ``.param vdd`` line, so every case ran at 1.98 V. They were rebuilt with
   the header swapped in full, and the crossings below come from those.
 
+Detector reading far below its budget
+  The first detector, a follower in strong inversion behind a W = 16
+  preamp that was almost off, read 1.15 mV at the centre level (scratch chain
+  with a stand-in LNA, tt). A W = 60 preamp with a 1.5 kohm load, the
+  follower at W = 20, L = 0.5 in weak inversion, and C_T and C_B2 at six
+  units each brought it to 14 mV. The plan's 40 mV was not reached. At
+  2.45 GHz the preamp's gain is only 3.5 to 4.5 with its gate held at VDB,
+  and every width, load, cascode and follower shape we tried gained at most
+  a factor of 1.5.
+
+RF ripple on DET
+  The hold cap alone left 1.6 mV peak to peak of 2.45 GHz on DET. A 5 kohm
+  poly resistor between the follower and the pin, into the pin's 1 pF, cut it
+  to 0.06 mV (same scratch chain).
+
+Current sinks gated from VDB
+  The sinks first took their gate from VDB. Their gate charge kicked VDB by
+  7 mV at every enable, and the no-tone reading was still moving by 0.1 mV
+  per 50 ns at 200 ns. A local diode reference for the sinks fixed that, and
+  the no-tone reading then settled in about 80 ns (scratch).
+
+Preamp enable kick through VDB
+  When the detector is enabled the preamp's drain falls by about 1 V and
+  pushes charge through its gate-drain overlap into DIN, which can only give
+  it back through VDB's 41 kohm tap. VDB moved by 3.3 mV and recovered over
+  about 130 ns, so the reading's tail was still outside its 1% band at
+  306 ns (function bench, tt, ``settle_a1_ns``). A 9 fF MIM from the
+  detector's inverted enable to DIN returns that charge at the same edge. The
+  slowest reading now settles in 117 ns at tt, 164 ns at slow_hot, 153 ns at
+  slow_cold and 118 ns at fast_cold (function bench, ``settle_ns``).
+
+Divider ratio drifting with the passives
+  The C_B2 branch loaded the divider node, so MIM caps made up a large share
+  of its capacitance, and cap low at 120 C moved the A/B ratio by -0.72 dB.
+  C_B1 raised to 12 units and C_N to 1.27 pF brought that to -0.44 dB
+  (scratch chain, stand-in LNA).
+
+Gain estimate at slow_hot, first attempt
+  With the first cut the estimate row is met at tt (0.55 dB worst of 8
+  seeds), slow_cold (1.34 dB) and fast_cold (0.51 dB), and missed at
+  slow_hot with 2.17 dB in two of eight seeds (estimate bench, 8 seeds). Of
+  the error about -0.66 dB is systematic, mostly the injector's ratio at cap
+  low and 120 C, and the rest is the detector's residual offset (1.9 mV worst
+  of 8 seeds) acting on readings of only 2.4 to 8.3 mV, which differ because
+  the LNA sits 2.2 dB under the 13 dB centre there. Subtracting a no-tone
+  reading would bring every slow_hot seed to 0.94 to 0.99 dB, but it would
+  make the tester's two readings three, so it was not taken. The row stays in
+  ``signoff/pending`` with this figure.
+
 Crossings outside CI
 --------------------
 

@@ -35,8 +35,11 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
      - slow_hot takes the resistors and caps low and fast_cold takes them
        high. Only the interstage tank is resistor loaded, and the tt gain
        target is 15 dB.
-     - sparams and noise rows at slow_hot. The crossings outside CI have not
-       been run yet and are listed in ``signoff/pending``.
+     - sparams and noise rows at slow_hot. The crossings outside CI were run
+       for sparams, noise and stability (Design notes, Crossings outside CI);
+       ss at 120 C with the passives high turned out the worst noise case at
+       4.79 dB. Function and estimate at the crossings are still listed in
+       ``signoff/pending``.
    * - R3
      - With an all-MIM reference divider the MIM's absolute spread alone costs
        1.1 to 1.2 dB of the 1.5 dB estimate budget.

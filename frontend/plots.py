@@ -1,7 +1,8 @@
 """Datasheet plots from the bench records of a finished run at one corner.
 
-Usage: python -m frontend.plots RUN_FOLDER OUT_FOLDER, where RUN_FOLDER holds
-lna.sim.tempco and lna.sim.function as signoff sim leaves them.
+Usage: python -m frontend.plots SPEC_FOLDER OUT_FOLDER, where SPEC_FOLDER is the
+spec folder of a whole signoff run (build/signoff/lna/spec), holding the tempco
+and function records.
 """
 
 import os
@@ -18,7 +19,7 @@ from .spicedata import read_table  # noqa: E402
 
 
 def gain_over_temperature(run, out, corner="tt"):
-    table = read_table(os.path.join(run, "lna.sim.tempco", "spec", "tempco", corner, "tempco.txt"))
+    table = read_table(os.path.join(run, "tempco", corner, "tempco.txt"))
     figure, gain_axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     gain_axis.plot(table["temp_c"], table["s21_db"], "o-", color="tab:blue")
     gain_axis.set_xlabel("temperature (C)")
@@ -33,7 +34,7 @@ def gain_over_temperature(run, out, corner="tt"):
 
 
 def readings(run, out, corner="tt"):
-    table = read_table(os.path.join(run, "lna.sim.function", "spec", "function", corner, "function.txt"))
+    table = read_table(os.path.join(run, "function", corner, "function.txt"))
     time, reading = smooth(table["time"], table["reading"], 10 / 2.45e9)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(1e6 * time, 1e3 * reading, color="tab:green")

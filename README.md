@@ -26,7 +26,51 @@ TEST, EN --> [ test_control ] --> core, detector and path enables
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes
+from one whole run, `signoff run signoff/lna.toml -j 8`, made on 2026-12-23 on
+the circuits of the commit that added this table. The estimate rows are the
+worst of 8 fixed mismatch seeds at each corner.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| S21 at 2.45 GHz (dB) | at least 9 | 14.17 | 10.81 | 14.25 | 16.14 | met |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8 | -13.2 | -18.8 | -15.4 | -10.0 | met |
+| Least mu, 0.1 to 10 GHz | at least 1 | 1.055 | 1.079 | 1.048 | 1.048 | met |
+| Worst noise figure, 2.40 to 2.50 GHz (dB) | at most 5.0 | 2.83 | 4.45 | 2.57 | 1.98 | met |
+| Gain change, -20 to 120 C (dB) | at most 2.5 | 2.30 | | | | met |
+| Supply current change, -20 to 120 C (%) | at most 15 | 10.9 | | | | met |
+| Power, test mode off (mW) | at most 11.5 | 7.84 | | | | met |
+| Gain estimate error (dB) | at most 1.5 | 0.55 | 2.17 | 1.34 | 0.51 | missed at slow_hot |
+| Transient gain (dB) | at least 9 | 14.14 | 10.79 | 14.14 | 16.12 | met |
+| Slowest reading settling (ns) | at most 200 | 117 | 164 | 153 | 118 | met |
+| Start-up (ns) | at most 1000 | 11 | 11 | 505 | 11 | met |
+| OTA phase margin (deg) | at least 45 | 75.2 | 76.0 | 77.0 | 74.9 | met |
+| M1 ZTC margin (mV) | at least 0 | 34.1 | | | | met |
+| M2 ZTC margin (mV) | at least 0 | 36.6 | | | | met |
+| IIP3 (dBm), stretch | at least -10 | -13.3 | | | | missed |
+| Noise figure (dB), stretch | at most 4.0 | 2.83 | | | | met |
+
+The estimate misses its limit at slow_hot in two of eight seeds, where the LNA
+sits 2.2 dB under the detector's centre level and the readings are only 2.4 to
+8.3 mV. The behavioural model, the mode decoder's own bench and flow, and the
+drawn core are not built yet. Each open item is listed with its reason in
+`signoff/pending`.
+
+![Gain and supply current over temperature at tt](doc/gain_temperature.png)
+
+![Detector readings through the modes at tt](doc/readings.png)
+
+## Tester procedure
+
+The tester holds VREF at 1.20 V, terminates RFIN and RFOUT in 50 ohm and
+applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
+
+1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
+2. Drop EN (reading B), wait 200 ns and read V_B.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 12.47 dB and p = 1.882.
+
+K and p are design constants taken at tt (see `frontend/estimate.py` for the
+runs that set them), so the tester never needs to know the corner.
 
 ## Set-up
 
