@@ -6,12 +6,13 @@ xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
 * supply and reference
 vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
+vreference vref_source 0 {vref}
+rreference vref_source vref 100
 
 * normal mode, then reading A without tone, with tone, then reading B
-vtest test_source 0 pwl(0 0 20n 0 20.2n 1.8)
+vtest test_source 0 pwl(0 0 20n 0 20.2n {vdd})
 rtest test_source test 100
-ven en_source 0 pwl(0 1.8 520n 1.8 520.2n 0)
+ven en_source 0 pwl(0 {vdd} 520n {vdd} 520.2n 0)
 ren en_source en 100
 
 * RF ports, AC-coupled 50 ohm

@@ -6,7 +6,7 @@ vref_src vref_src 0 {vref}
 rvref vref_src vref 100
 vtest test_src 0 0
 rtest test_src test 1k
-ven en_src 0 1.8
+ven en_src 0 {vdd}
 ren en_src en 1k
 
 * port 1, probed at the pad

@@ -119,9 +119,10 @@ Divider ratio drifting with the passives
   (scratch chain, stand-in LNA).
 
 Gain estimate at slow_hot, first attempt
-  With the first cut the estimate row is met at tt (0.55 dB worst of 8
-  seeds), slow_cold (1.34 dB) and fast_cold (0.51 dB), and missed at
-  slow_hot with 2.17 dB in two of eight seeds (estimate bench, 8 seeds). Of
+  With the first cut the estimate row is met at tt (0.56 dB worst of 8
+  seeds), slow_cold (1.35 dB) and fast_cold (0.52 dB), and missed at
+  slow_hot with 2.19 dB in two of eight seeds (estimate bench, 8 seeds, in
+  the whole run that the README's table names). Of
   the error about -0.66 dB is systematic, mostly the injector's ratio at cap
   low and 120 C, and the rest is the detector's residual offset (1.9 mV worst
   of 8 seeds) acting on readings of only 2.4 to 8.3 mV, which differ because

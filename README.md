@@ -40,7 +40,7 @@ worst of 8 fixed mismatch seeds at each corner.
 | Gain change, -20 to 120 C (dB) | at most 2.5 | 2.30 | | | | met |
 | Supply current change, -20 to 120 C (%) | at most 15 | 10.9 | | | | met |
 | Power, test mode off (mW) | at most 11.5 | 7.84 | | | | met |
-| Gain estimate error (dB) | at most 1.5 | 0.55 | 2.17 | 1.34 | 0.51 | missed at slow_hot |
+| Gain estimate error (dB) | at most 1.5 | 0.56 | 2.19 | 1.35 | 0.52 | missed at slow_hot |
 | Transient gain (dB) | at least 9 | 14.14 | 10.79 | 14.14 | 16.12 | met |
 | Slowest reading settling (ns) | at most 200 | 117 | 164 | 153 | 118 | met |
 | Start-up (ns) | at most 1000 | 11 | 11 | 505 | 11 | met |
