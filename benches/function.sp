@@ -3,14 +3,15 @@
 
 .param tr = 1n
 .param t_normal = 100n
-.param t_a1 = 1.1u
-.param t_b1 = 2.1u
-.param t_a2 = 3.1u
-.param t_off1 = 4.1u
-.param t_b0 = 4.4u
-.param t_off2 = 5.4u
-.param t_a0 = 5.7u
-.param t_stop = 6.7u
+.param t_rf = 1.2u
+.param t_a1 = 1.5u
+.param t_b1 = 2.5u
+.param t_a2 = 3.5u
+.param t_off1 = 4.5u
+.param t_b0 = 4.8u
+.param t_off2 = 5.8u
+.param t_a0 = 6.1u
+.param t_stop = 7.1u
 
 * supply ramps over 100 ns from a source with 0.2 ohm
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
@@ -24,10 +25,12 @@ rtest test_src test 200
 ven en_src 0 pwl(0 0 100n {vdd} {t_b1} {vdd} {t_b1+tr} 0 {t_a2} 0 {t_a2+tr} {vdd} {t_off1} {vdd} {t_off1+tr} 0 {t_a0} 0 {t_a0+tr} {vdd})
 ren en_src en 200
 
-* RF input: -30 dBm available from 50 ohm, on from 600 ns to 1.1 us
-* The second sine starts 1225 periods later in antiphase and cancels the first.
-vrf_on rf_a 0 sin(0 20m 2.45g 600n 0 0)
-vrf_off rf_b rf_a sin(0 20m 2.45g 1.1u 0 180)
+* RF input: -30 dBm available from 50 ohm, on from 1.2 us until reading A
+* It starts after the supply current has had 1.1 us to settle, because its
+* first cycles disturb that current. The second sine starts 735 periods later
+* in antiphase and cancels the first.
+vrf_on rf_a 0 sin(0 20m 2.45g {t_rf} 0 0)
+vrf_off rf_b rf_a sin(0 20m 2.45g {t_a1} 0 180)
 rrf rf_b rf_s 50
 crf_block rf_s rfin 20p
 cpad_in rfin 0 150f
@@ -56,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(det) v(detref) v(vdd) i(vsupply) v(xdut.vg1) v(xdut.vg2) v(xdut.din) v(xdut.vdb) v(test) v(en)
-tran 20p 6.7u 0 20p
+tran 20p 7.1u 0 20p
 linearize
 let idd = -i(vsupply)
 let reading = v(det) - v(detref)

@@ -118,6 +118,17 @@ Divider ratio drifting with the passives
   C_B1 raised to 12 units and C_N to 1.27 pF brought that to -0.44 dB
   (scratch chain, stand-in LNA).
 
+Start-up figure measuring the RF burst
+  The function bench first judged the supply current's start-up over 100 ns
+  to 1.1 us while the RF input burst began at 600 ns. The burst's first
+  cycles move the supply current by up to 1.4% for about 5 ns, so at
+  slow_cold ``startup_ns`` read 505 ns although the current was within 0.14%
+  of its final value by 200 ns. The burst now starts at 1.2 us and the
+  start-up is judged over 100 ns to 1.2 us, longer than the 1000 ns limit.
+  ``startup_ns`` reads 11 ns at tt, 11 ns at slow_hot, 34 ns at slow_cold
+  and 10 ns at fast_cold (function bench), and ``tests/test_function.py``
+  plants such a burst.
+
 Gain estimate at slow_hot, first attempt
   With the first cut the estimate row is met at tt (0.56 dB worst of 8
   seeds), slow_cold (1.35 dB) and fast_cold (0.52 dB), and missed at

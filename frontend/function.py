@@ -16,16 +16,17 @@ FINAL_SPAN = 50e-9
 # mode schedule of benches/function.sp, in seconds
 SCHEDULE = {
     "t_normal": 100e-9,
-    "t_a1": 1.1e-6,
-    "t_b1": 2.1e-6,
-    "t_a2": 3.1e-6,
-    "t_off1": 4.1e-6,
-    "t_b0": 4.4e-6,
-    "t_off2": 5.4e-6,
-    "t_a0": 5.7e-6,
-    "t_stop": 6.7e-6,
+    "t_rf": 1.2e-6,
+    "t_a1": 1.5e-6,
+    "t_b1": 2.5e-6,
+    "t_a2": 3.5e-6,
+    "t_off1": 4.5e-6,
+    "t_b0": 4.8e-6,
+    "t_off2": 5.8e-6,
+    "t_a0": 6.1e-6,
+    "t_stop": 7.1e-6,
 }
-GAIN_WINDOW = (0.9e-6, 1.1e-6)
+GAIN_WINDOW = (1.3e-6, 1.5e-6)
 
 # each reading: the edge that starts it and the end of its hold
 READINGS = {
@@ -62,7 +63,7 @@ def figures_from_table(table, path="function.txt"):
     figures = {
         "gain_db": transient_gain_db(time, column(table, "v(rfout)", path), *GAIN_WINDOW),
         "startup_ns": 1e9 * settle_time(
-            time, column(table, "idd", path), SCHEDULE["t_normal"], SCHEDULE["t_a1"],
+            time, column(table, "idd", path), SCHEDULE["t_normal"], SCHEDULE["t_rf"],
             final_span=FINAL_SPAN, ripple_span=RIPPLE_SPAN,
         ),
     }

@@ -73,3 +73,10 @@ def test_missing_column_fails():
     del record["idd"]
     with pytest.raises(SpiceDataError):
         function.figures_from_table(record)
+
+
+def test_rf_burst_does_not_count_as_start_up():
+    record = synthetic_record()
+    burst = (record["time"] > function.SCHEDULE["t_rf"]) & (record["time"] < function.SCHEDULE["t_rf"] + 5e-9)
+    record["idd"] = np.where(burst, record["idd"] * 1.05, record["idd"])
+    assert function.figures_from_table(record)["startup_ns"] == pytest.approx(50 * np.log(100), rel=0.05)
