@@ -43,7 +43,7 @@ worst of 8 fixed mismatch seeds at each corner.
 | Gain estimate error (dB) | at most 1.5 | 0.56 | 2.19 | 1.35 | 0.52 | missed at slow_hot |
 | Transient gain (dB) | at least 9 | 14.14 | 10.79 | 14.14 | 16.12 | met |
 | Slowest reading settling (ns) | at most 200 | 117 | 164 | 153 | 118 | met |
-| Start-up (ns) | at most 1000 | 11 | 11 | 505 | 11 | met |
+| Start-up (ns) | at most 1000 | 11 | 11 | 34 | 10 | met |
 | OTA phase margin (deg) | at least 45 | 75.2 | 76.0 | 77.0 | 74.9 | met |
 | M1 ZTC margin (mV) | at least 0 | 34.1 | | | | met |
 | M2 ZTC margin (mV) | at least 0 | 36.6 | | | | met |
