@@ -27,13 +27,13 @@ rdetref detref 0 10meg
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
 * M1 alone, with a copy of lna_core's input coil under its source
-xchar_m1 char_d1 char_g1 char_s1 0 0 0 0 rf_pair
+xchar_m1 char_d1 char_g1 char_s1 0 0 0 vdd 0 rf_pair
 xchar_coil char_s1 0 0 coil ind=8.9n
 vchar_d1 char_d1 0 0.7
 vchar_g1 char_g1 0 0.9
 
 * M2 alone
-xchar_m2 0 0 0 char_d2 char_g2 char_s2 0 rf_pair
+xchar_m2 0 0 0 char_d2 char_g2 char_s2 vdd 0 rf_pair
 vchar_d2 char_d2 0 1.8
 vchar_s2 char_s2 0 0.7
 vchar_g2 char_g2 char_s2 0.85

@@ -7,7 +7,7 @@
 xl_in rfin vss vss coil ind=8.9n
 
 * rf pair
-xpair d1 vg1 rfin d2 g2 mid vss rf_pair
+xpair d1 vg1 rfin d2 g2 mid vdd vss rf_pair
 xc_g1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * interstage tank, about 7 kohm of poly across the coil

@@ -4,8 +4,8 @@
 * Both devices are L = 0.18 um, 32 fingers of 5 um, so they run at the same
 * current density. M2 sits in an isolated p-well (deep n-well) with its body
 * tied to its own source s2, which removes the body effect from VG2's headroom.
-* The p-well to deep n-well junction is left out of this schematic.
-.subckt rf_pair d1 g1 s1 d2 g2 s2 vss
+* The deep n-well under M2's p-well is tied to vdd.
+.subckt rf_pair d1 g1 s1 d2 g2 s2 vdd vss
 
 * common gate
 xm1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 l=0.18 w=160 nf=32
