@@ -8,7 +8,11 @@ BENCHES := sparams noise tempco supply function estimate linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all venv test pytest signoff plots $(BENCHES:%=bench-%) clean
+# crossings, run outside CI
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
+CROSSING_BENCHES := sparams noise stability function estimate
+
+.PHONY: all venv test pytest signoff plots crossings $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -38,6 +42,15 @@ signoff: venv
 	done; exit $$status
 
 test: pytest signoff
+
+# A missed row must not stop the other crossings, so each run's exit is
+# ignored here and the table marks any row that has no figure.
+crossings: $(CROSSINGS:%=crossing-%)
+	$(PYTHON) -m frontend.crossings doc/crossings.rst $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner))
+
+$(CROSSINGS:%=crossing-%): crossing-%: venv
+	@mkdir -p build
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 8 -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
 
 # datasheet plots, from the tempco and function records of the last whole run
 plots: venv

@@ -2,15 +2,14 @@
 .include benches/top.inc
 
 * open loop
-* The OTA is taken out of ztc_bias and its VG1 leg is copied here, since the
-* unity loop closes inside ztc_bias. A 1 MH choke closes the loop at DC and a
-* 1 F cap injects the test signal at the inverting input.
+* The OTA is taken out of ztc_bias and driven from its own copy of the bias
+* ladder, since the unity loop closes inside ztc_bias. A 1 MH choke closes the
+* loop at DC and a 1 F cap injects the test signal at the inverting input.
 vsupply_open vdd_open 0 {vdd}
 vref_open vref_open 0 {vref}
 ven_open en_open 0 {vdd}
 ven_b_open en_b_open 0 0
-xr_g_top vref_open tap_open 0 sky130_fd_pr__res_high_po w=0.35 l=42
-xr_g_bottom tap_open 0 0 sky130_fd_pr__res_high_po w=0.35 l=125
+xladder_open vref_open tap_open vdb_open 0 bias_ladder
 xota tap_open feedback vg1_open en_open en_b_open vdd_open 0 bias_ota
 lbreak vg1_open feedback 1meg
 cinject feedback inject 1
