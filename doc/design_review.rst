@@ -6,7 +6,8 @@ second set of cases was raised later from the plan and the specification
 alone. The table keeps each finding with the case that shows it, how serious
 it is, what we changed, and the bench or test that now covers it. Findings
 R1 to R9 come from the first review (Design review of the plan), C1 to C3
-from the second. A bench named here is in ``signoff/lna.toml``; "every
+from the second, and V1 to V13 from the review of the first cut (Design review
+of the plan, section Review of the first cut). A bench named here is in ``signoff/lna.toml``; "every
 corner" means tt, slow_hot, slow_cold and fast_cold.
 
 .. list-table::
@@ -113,3 +114,94 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
      - ``estimate.error_db`` is the magnitude of the simulated error plus the
        0.31 dB oxide term, for every seed and corner.
      - estimate row, ``tests/test_estimate.py``
+   * - V1
+     - The output looked into 4.0 + j30.8 ohm at 2.45 GHz at tt, S22 was -0.84
+       to -1.45 dB over the band at every corner, and S21 peaked near 2.1 GHz.
+     - serious
+     - The load tank is tuned to the band and the L-match presents 50 ohm.
+     - sparams bench, the project's s22 row at every corner
+   * - V2
+     - With the output matched and the load coil carrying 35 to 65% of the drain
+       conductance, the coil's Q fall alone moves the gain 0.8 to 1.5 dB over
+       temperature.
+     - serious
+     - A res_high_po across the load tank carries most of the drain conductance.
+     - gain_tempco row, and one tempco run at tt with the load coil's Q held at
+       its 27 C value (Design notes, Output match)
+   * - V3
+     - A match Q near 4 loses S22 at slow_hot to the MIM's cap-low corner and
+       the drain's rising conductance.
+     - moderate
+     - The shunt resistor of V2 keeps the match's Q at 3 or less.
+     - s22 row at slow_hot, and tt with the passives low and high in
+       ``doc/crossings.rst``
+   * - V4
+     - With the preamp's gate at VDB, reading A ran from 4.9 mV at slow_hot to
+       69 mV at fast_cold, and seeds with -1.6 to -1.9 mV of offset put the
+       estimate 2.19 dB off at slow_hot.
+     - serious
+     - The preamp is biased by a set current, and the follower and its replica
+       are sized for 1 mV of offset.
+     - gain_estimate row at every corner with 8 seeds, the detector_law bench's
+       centre reading at every corner, the crossings in ``doc/crossings.rst``
+   * - V5
+     - A current-biased preamp with its gate at VDB leaves its sink out of
+       saturation at slow_cold.
+     - serious
+     - DIN stays at VDB. The preamp's gate is AC-coupled from DIN and biased
+       from a diode-connected copy through a poly resistor.
+     - detector_law bench, which prints the preamp current and its sink's
+       voltage at every corner, and the function bench
+   * - V6
+     - The divider's MIM share and a weak-inversion detector law put the
+       estimate -1.55 dB off at slow_hot with cap low.
+     - serious
+     - The divider's shunt is almost all oxide and the follower runs as a
+       square-law device at the reading levels.
+     - estimate at tt with the passives low and high (``doc/crossings.rst``),
+       the detector_law bench's secant exponent at every corner
+   * - V7
+     - The first cut's excess noise factor at slow_hot was 1.94 times that at
+       tt, so 3.6 dB at tt would give 5.45 dB there.
+     - serious
+     - Noise figure of 3.2 dB or less at tt is the aim on the extracted core.
+     - noise_figure row at every corner, and at fs_hot in
+       ``doc/crossings.rst``
+   * - V8
+     - At ss, 120 C, 1.62 V with the passives high the no-tone reading still
+       drifted at 250 ns in 3 of 8 seeds.
+     - moderate
+     - The estimate bench holds each reading for 1 us and fails a reading that
+       still drifts.
+     - estimate bench (``settle_ns``), ``tests/test_estimate.py``, the
+       crossings
+   * - V9
+     - The detector law constant came from a deck outside CI with VDB held
+       10 mV away from the circuit's.
+     - moderate
+     - The detector_law bench runs in ``signoff/lna.toml`` at every corner, and
+       K and p are taken from CI's tt runs.
+     - detector_law bench, ``frontend/estimate.py``
+   * - V10
+     - Crossing figures from scratch decks disagreed with signoff's own corner
+       set-up (4.79 dB against 4.38 dB of noise figure).
+     - moderate
+     - The crossings are corners of ``crossings/crossings.toml``, which
+       includes ``signoff/lna.toml``.
+     - ``make crossings`` and its generated ``doc/crossings.rst``
+   * - V11
+     - The locked estimate row drew its seeds at tt alone.
+     - moderate
+     - The locked row names all four corners.
+     - gain_estimate row
+   * - V12
+     - M2's deep n-well had no port, so the drawn cell would leave it floating.
+     - minor
+     - rf_pair has a vdd port for the deep n-well.
+     - LVS of rf_pair in ``signoff/rf_pair.toml``
+   * - V13
+     - The stability bench kept its own copy of the VG1 ladder leg.
+     - minor
+     - The ladder is the subcircuit bias_ladder, which ztc_bias and the
+       stability bench both use.
+     - stability bench
