@@ -10,9 +10,12 @@ OMEGA = 2 * math.pi * 2.45e9
 Q_TARGET = {-20: 11.5, 27: 10.0, 120: 7.0}
 
 
-def run_coil(tmp_path, henry):
+def run_coil(tmp_path, henry, tempco=None):
+    text = DECK.read_text().replace(".param ind=5n", f".param ind={henry:g}")
+    if tempco is not None:
+        text = text.replace("coil ind={ind}", f"coil ind={{ind}} tempco={tempco:g}")
     deck = tmp_path / "coil_q.sp"
-    deck.write_text(DECK.read_text().replace(".param ind=5n", f".param ind={henry:g}"))
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
                             text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -47,3 +50,15 @@ def test_dc_resistance_at_27c(tmp_path, henry):
 def test_end_capacitance_is_5ff_per_nh(tmp_path):
     _, capacitance, _ = run_coil(tmp_path, 12e-9)
     assert capacitance[27] == pytest.approx(60e-15, rel=0.01)
+
+
+def test_frozen_coil_holds_its_27c_q(tmp_path):
+    quality, _, resistance = run_coil(tmp_path, 12e-9, tempco=0)
+    for celsius in Q_TARGET:
+        assert quality[celsius] == pytest.approx(10.0, rel=0.005), celsius
+        assert resistance[celsius] == pytest.approx(OMEGA * 12e-9 / 20, rel=1e-3), celsius
+
+
+def test_half_tempco_lands_between(tmp_path):
+    quality, _, _ = run_coil(tmp_path, 12e-9, tempco=0.5)
+    assert 7.0 < quality[120] < 10.0 < quality[-20] < 11.5

@@ -103,6 +103,20 @@ def test_worst_s11_and_least_mu_in_both_orders(edges):
     assert figures["mu_min"] == pytest.approx(expected_mu, rel=1e-6)
 
 
+@pytest.mark.parametrize("edges", [(-25.0, -4.0), (-4.0, -25.0)])
+def test_worst_s22_in_both_orders(edges):
+    frequency = grid()
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 0, 0] = 0.1
+    s[:, 1, 1] = 10 ** (np.linspace(*edges, len(frequency)) / 20)
+    s[:, 1, 0] = s[:, 0, 1] = 10 ** (-10 / 20)
+    figures = sparams.sparams_figures(sparams.network_from_runs(frequency, port_records(s)))
+    band = (frequency >= 2.4e9 - 1) & (frequency <= 2.5e9 + 1)
+    expected = np.linspace(*edges, len(frequency))[band].max()
+    assert figures["s22_max_db"] == pytest.approx(expected, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+
+
 def test_sweep_without_centre_point_fails():
     frequency = np.linspace(0.1e9, 10e9, 100)
     s = np.broadcast_to(pi_network_s(37.35, 150.48, 150.48), (len(frequency), 2, 2)).copy()
@@ -153,6 +167,7 @@ def test_bench_format_through_ngspice(tmp_path, resistors):
     assert figures["s21_db"] == pytest.approx(20 * np.log10(abs(s[1, 0])), abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(abs(s[0, 0])), abs=1e-2)
     assert figures["mu_min"] == pytest.approx(mu_of(s), rel=1e-4)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(abs(s[1, 1])), abs=1e-2)
 
 
 def test_missing_table_fails(tmp_path):
