@@ -10,30 +10,34 @@ xl_in rfin vss vss coil ind=8.9n
 xpair d1 vg1 rfin d2 g2 mid vdd vss rf_pair
 xc_g1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* interstage tank
-* 3.7 kohm of poly across the coil takes part of the coil's Q fall off the
-* gain. Going lower costs noise figure at slow_hot faster than it buys flatness.
-xl_mid d1 mid vss coil ind=13.8n
-xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=15
-xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* interstage tank, about 7 kohm of poly across the coil
+* The coil puts the gain peak at 2.45 GHz at tt, 2.49 GHz at slow_hot.
+xl_mid d1 mid vss coil ind=14.1n
+xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=30
+* 3.1 pF leaves 21 ohm under M2's source. The degeneration flattens M2's gm
+* over temperature (2.16 dB of gain change at tt against 2.54 dB with 5 pF)
+* and costs noise figure more slowly than a lower interstage resistor does.
+xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * M2 gate coupling and bias
 xc_couple d1 g2 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xr_g2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.3
 
 * load tank
-* 39 ohm of poly sets the drain resistance, so the coil carries about 1% of
-* the drain conductance and its Q fall stays out of the gain. A drain near
-* 500 ohm behind an L-match gives about 26 dB of S21, far above the target.
-xl_load vdd d2 vss coil ind=22n
-xr_load vdd d2 vss sky130_fd_pr__res_high_po w=30 l=2.3
+* 47 ohm of poly sets the drain resistance near 43 ohm, so the coil carries
+* about 2% of the drain conductance and its Q fall stays out of the gain. The
+* drain is loaded this far because a matched drain near 500 ohm puts S21
+* about 10 dB above its target.
+xl_load vdd d2 vss coil ind=12n
+xr_load vdd d2 vss sky130_fd_pr__res_high_po w=30 l=3
 
 * output pad
-* The drain resistor and the 12.5 ohm series resistor make an L-pad that
-* looks back 50 ohm with no coil in the signal path. Their positive tempco
-* raises the gain slightly when hot.
-xc_out d2 out_block sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xr_series out_block rfout vss sky130_fd_pr__res_high_po w=60 l=1
+* With the 6 ohm series resistor the drain resistor makes an L-pad that
+* looks back close to 50 ohm with no coil in the signal path.
+* 9.8 pF keeps the block's reactance near 7 ohm, so the MIM corner barely
+* moves S22.
+xc_out d2 out_block sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xr_series out_block rfout vss sky130_fd_pr__res_high_po w=120 l=1
 * 5.3 kohm holds rfout at 0 V for the T switch, 1% of the port's conductance
 xr_out rfout vss vss sky130_fd_pr__res_high_po w=1 l=15
 
