@@ -1,11 +1,11 @@
 Design notes
 ============
 
-These notes keep the failures met while the first cut of the front end was
-designed, each with its cause and the fix, and the reasoning behind the chosen
-bias. Every figure names the bench and corner that produced it. All of them
-are schematic figures (no layout exists yet), from ``signoff sim
-signoff/lna.toml BENCH --corner CORNER`` unless a scratch run is named.
+These notes keep the failures met while the front end was designed, each with
+its cause and the fix, and the reasoning behind the chosen bias and output
+match. Every figure names the bench and corner that produced it, from
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` unless a scratch run is
+named. Figures are from the schematic unless they are marked extracted.
 
 Choice of bias
 --------------
@@ -141,6 +141,95 @@ Gain estimate at slow_hot, first attempt
   reading would bring every slow_hot seed to 0.94 to 0.99 dB, but it would
   make the tester's two readings three, so it was not taken. The row stays in
   ``signoff/pending`` with this figure.
+
+Output match
+------------
+
+The first cut's output looked into 4.0 + j30.8 ohm at 2.45 GHz, so S22 was
+about -1 dB and S21 peaked near 2.1 GHz. The plan asked for a drain near
+500 ohm, carried mostly by poly, behind a reactive L-match. We built that and
+found that a matched 500 ohm drain gives about 10 dB more S21 than the gain
+budget assumed. The output therefore became a resistive L-pad. A 47 ohm
+res_high_po across a 12 nH load coil sets the drain near 43 ohm, and a 6 ohm
+series res_high_po behind a 9.8 pF DC block brings the port to 50 ohm. The
+coil carries about 2% of the drain conductance, so its Q fall stays out of
+the gain, and no coil sits in the signal path. A 5.3 kohm poly holds RFOUT at
+0 V for the T switch. The interstage coil went from 13.8 to 14.1 nH, which
+puts the gain peak at 2.45 GHz at tt.
+
+==========================  =====  ========  =========  =========
+Figure (sparams, noise)     tt     slow_hot  slow_cold  fast_cold
+==========================  =====  ========  =========  =========
+S21 at 2.45 GHz (dB)        14.92  10.63     15.21      17.87
+Worst S22 (dB)              -16.3  -16.1     -16.1      -14.8
+Worst S11 (dB)              -14.1  -18.8     -15.2      -10.8
+Least mu                    1.074  1.069     1.086      1.085
+Worst noise figure (dB)     2.89   4.59      2.62       2.01
+==========================  =====  ========  =========  =========
+
+At tt the tempco bench gives a gain change of 2.155 dB and a supply current
+change of 10.9%. Run once with the load coil's Q held at its 27 C value
+(coil parameter ``tempco=0`` on ``xl_load``, then restored), the gain change
+is 2.086 dB, so the output term is only 0.07 dB. On the intermediate design
+the same split gave 1.08 dB for the interstage coil, 0.43 dB for the input
+coil and 0.88 dB for everything else. The ztc bench still gives margins of
+34.1 mV for M1 and 36.5 mV for M2, so the choice of bias above stands.
+
+Several attempts failed on the way.
+
+L-match at a 500 ohm drain
+  The first cut's series-C, shunt-L match can't present 50 ohm to a resonant
+  500 ohm drain, because its real part seen from the drain is at most 50 ohm.
+  A shunt-C, series-L match on a 1.4 kohm poly load was tuned to 50.5 + j1.0
+  ohm at tt and gave S21 of 24.8 dB with S22 of -17.6 dB. S22 fell to
+  -8.45 dB at slow_hot and -7.54 dB at fast_cold, S11 to -6.99 dB at
+  fast_cold, and the gain change was 3.53 dB, of which the series coil's Q
+  fall alone was 0.76 dB (scratch tempco at tt). This was the first S22
+  attempt.
+
+Gain shed at M2's gate
+  A 1.8 pF MIM from M2's gate to VSS, dividing against the coupling cap,
+  brought S21 to 15.98 dB at tt, but the noise figure rose to 3.37 dB at tt
+  and 5.76 dB at slow_hot and the gain change reached 4.09 dB. The MIM corner
+  also moved the gain peak to 2.53 and 2.35 GHz. The divider was dropped
+  (first gain-change attempt).
+
+Lower interstage resistor
+  Cutting the interstage poly from 7 to 1.3 kohm bought only 2.1 dB of S21,
+  because the interstage is mostly loaded by M1's output and M2's input. At
+  1.8 kohm with a resistive output the gain change was 2.48 dB but the noise
+  figure was 4.81 dB at slow_hot. The 7 kohm poly was kept.
+
+Coil in the output match
+  An L-match from a 29 ohm drain (9.2 pF series MIM, 3.2 nH shunt coil at the
+  port) held S22 at -23 dB or better, but the gain change was 2.80 dB with the
+  shunt coil's Q fall worth 0.24 dB (second gain-change attempt). A poly
+  L-pad in place of the coil gave 2.53 dB, and a 3.7 kohm interstage then
+  2.46 dB (third attempt, limit met, 2.2 dB aim missed).
+
+Pad reactance
+  With a 5 pF DC block the pad looked back -j23 ohm. Shortening the load
+  coil to cancel it went as far as 2.6 nH and raised the gain change to
+  2.87 dB. A 9.8 pF block with a 12 to 15 nH coil brought S22 to -14.8 dB or
+  better at every corner.
+
+VG1 tap
+  Lowering VG1 by about 13 mV cut the gain change to 2.24 dB but raised the
+  current change to 27.8%, and a 5 mV step gave 2.42 dB and 11.9%. The tap
+  was left where it was.
+
+Middle-node bypass
+  Going from 5 pF to 3.1 pF leaves about 21 ohm under M2's source, which
+  flattens M2's gm over temperature. The gain change fell from 2.54 to
+  2.155 dB (fourth attempt, aim met), the noise figure at slow_hot rose from
+  4.52 to 4.59 dB, and S21 fell 2.1 dB, which the pad gives back. At 2.4 pF
+  S11 reached -9.38 dB at fast_cold.
+
+The margins left for layout are thin: S21 at slow_hot is 10.63 dB against the
+10 dB aim on the extracted core, and the fs crossing at 120 C and 1.62 V reads
+10.43 dB. IIP3 at tt fell from -13.3 to -15.4 dBm with the new output (linearity
+bench), and would have been -17.0 dBm with the old 5 pF bypass. The cause was
+not separated further. IIP3 is a stretch row.
 
 Crossings outside CI
 --------------------
