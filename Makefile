@@ -7,8 +7,11 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := sparams noise tempco supply function estimate linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := rf_pair bias_ota
+PYTHON_EXE ?= python3
 
-.PHONY: all venv test pytest signoff plots $(BENCHES:%=bench-%) clean
+.PHONY: all venv test pytest signoff plots layout picture $(BENCHES:%=bench-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -30,7 +33,22 @@ $(BENCHES:%=bench-%): bench-%: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# drawn core leaves, written to build/layout
+# Magic exits 0 even when the script stops on an error, so each leaf's GDS is
+# removed first and must be there again afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f $(LEAVES:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	@for leaf in $(LEAVES); do \
+	  test -s build/layout/$$leaf.gds || { cat build/layout.log; echo "error: layout/core.tcl wrote no $$leaf"; exit 1; }; \
+	done
+
+# picture of the drawn leaves for the design notes
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/core_layout.png
+
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

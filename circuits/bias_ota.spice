@@ -42,8 +42,4 @@ xm_load_out4 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 xm_bias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_mirror_off mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load
-cwire_tail tail vss 5f
-cwire_mirror mirror vss 5f
-
 .ends bias_ota

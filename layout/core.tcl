@@ -1,0 +1,402 @@
+# Drawn core leaves of lubra-front, from the sky130A device generators
+# Run from the project root, for example:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+units internal
+snap internal
+drc off
+set out build/layout
+file mkdir $out
+
+# internal grid is 5 nm
+proc i {um} { return [expr {round($um * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc shift {dx dy} {
+    if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
+    if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
+}
+
+# A generator cell placed with its centre at (x, y)
+proc device {name model x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    shift [expr {[i $x] - ($x1 + $x2) / 2}] [expr {[i $y] - ($y1 + $y2) / 2}]
+    select clear
+}
+
+# p-tap ring from the kit's guard ring procedure, sized to the contact centres
+proc ring {x y width height} {
+    set rules [dict merge $sky130::ruleset {
+        plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1
+        viagl 100 viagr 100}]
+    box values [i $x] [i $y] [i $x] [i $y]
+    sky130::guard_ring $width $height $rules
+}
+
+# Deep n-well with its n-well ring and n-tap, m1 on the left and right sides
+proc deep_well {x1 y1 x2 y2} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    sky130::deep_nwell_draw
+    foreach x [list [expr {$x1 - 0.03}] [expr {$x2 + 0.03}]] {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 1.0}] [expr {$x + 0.085}] [expr {$y2 - 1.0}]
+        rect m1 [expr {$x - 0.115}] [expr {$y1 + 0.94}] [expr {$x + 0.115}] [expr {$y2 - 0.94}]
+    }
+}
+
+# RF row of 5 um fingers at 0.48 um pitch. The two end fingers are dummies tied
+# to the source. Sources are the odd stripes and drains the even ones. Drain
+# vias sit in the upper half of the row and source vias in the lower half, each
+# into its own metal2 plate.
+set pitch 0.48
+
+proc stripe {xc nf k} { return [expr {$xc + ($k - $nf / 2.0) * $::pitch}] }
+proc finger {xc nf k} { return [expr {$xc + ($k - ($nf - 1) / 2.0) * $::pitch}] }
+
+proc rf_row {name xc nf} {
+    device $name sky130_fd_pr__nfet_01v8 $xc 0 w 5 l 0.18 nf $nf guard 0
+    set left [stripe $xc $nf 0]
+    set right [stripe $xc $nf $nf]
+
+    # gate buses
+    # The top bus reaches metal2 only at the row end, since a metal2 strip
+    # along it would sit beside the drain plate and load the drain by its
+    # gate (d2 to g2 cost 0.9 dB of S21).
+    rect m1 [expr {$left - 0.45}] 2.66 [expr {[finger $xc $nf [expr {$nf - 3}]] + 0.145}] 2.96
+    rect m1 [expr {[finger $xc $nf 2] - 0.145}] -2.96 [expr {$right + 0.45}] -2.66
+    rect m1 [expr {$left - 0.5}] 2.66 [expr {$left - 0.1}] 3.0
+    rect m1 [expr {$right + 0.1}] -3.0 [expr {$right + 0.5}] -2.66
+    rect via1 [expr {$left - 0.43}] 2.68 [expr {$left - 0.17}] 2.94
+    rect via1 [expr {[finger $xc $nf 2] - 0.085}] -2.94 [expr {$right + 0.43}] -2.68
+    rect m2 [expr {$left - 0.45}] -2.98 [expr {$right + 0.45}] -2.64
+    rect m2 [expr {$left - 0.45}] -2.98 [expr {$left - 0.15}] 2.98
+    rect m2 [expr {$right + 0.15}] -2.98 [expr {$right + 0.45}] 2.98
+
+    # dummies
+    rect m1 [expr {$left - 0.115}] -2.96 [expr {[stripe $xc $nf 1] + 0.115}] -2.4
+    rect m1 [expr {[stripe $xc $nf [expr {$nf - 1}]] - 0.115}] 2.4 [expr {$right + 0.115}] 2.96
+
+    # source and drain plates
+    for {set k 1} {$k < $nf} {incr k} {
+        set x [stripe $xc $nf $k]
+        if {$k % 2} {
+            rect via1 [expr {$x - 0.13}] -2.4 [expr {$x + 0.13}] -0.15
+        } else {
+            rect via1 [expr {$x - 0.13}] 0.15 [expr {$x + 0.13}] 2.4
+        }
+    }
+    set x1 [expr {[stripe $xc $nf 1] - 0.13}]
+    set x2 [expr {[stripe $xc $nf [expr {$nf - 1}]] + 0.13}]
+    rect m2 $x1 0.1 $x2 2.45
+    rect m2 $x1 -2.45 $x2 -0.1
+    rect via2 [expr {$x1 + 0.1}] 0.3 [expr {$x2 - 0.1}] 2.35
+    rect via2 [expr {$x1 + 0.1}] -2.35 [expr {$x2 - 0.1}] -0.3
+}
+
+proc rf_pair {} {
+    set m1_nf 18
+    set m2_nf 34
+    set m1_x 18.2
+    set ring_y 3.8
+    set m1_ring [expr {$m1_nf * $::pitch + 2.4}]
+    set m2_ring [expr {$m2_nf * $::pitch + 2.4}]
+
+    # M1 halves either side of M2's well
+    foreach side {-1 1} half {m1a m1b} {
+        set xc [expr {$side * $m1_x}]
+        rf_row $half $xc $m1_nf
+        ring $xc 0 $m1_ring [expr {2 * $ring_y}]
+        set x1 [expr {[stripe $xc $m1_nf 1] - 0.13}]
+        set x2 [expr {[stripe $xc $m1_nf [expr {$m1_nf - 1}]] + 0.13}]
+        # source straight down and drain down past the outer end, both on metal3
+        set ring_side [expr {$xc + $side * $m1_ring / 2.0}]
+        set strap [expr {$ring_side - $side * 0.17}]
+        rect m3 $x1 -7.4 $x2 -0.25
+        if {$side < 0} {
+            rect m3 $strap 0.25 $x2 2.45
+            rect m3 $strap -9.1 [expr {$strap + 0.55}] 2.45
+        } else {
+            rect m3 $x1 0.25 $strap 2.45
+            rect m3 [expr {$strap - 0.55}] -9.1 $strap 2.45
+        }
+        # gate down on metal2
+        set left [stripe $xc $m1_nf 0]
+        set right [stripe $xc $m1_nf $m1_nf]
+        rect m2 [expr {$left - 0.45}] -5.0 [expr {$left - 0.15}] -2.9
+        rect m2 [expr {$right + 0.15}] -5.0 [expr {$right + 0.45}] -2.9
+        # substrate ring down to the vss strap
+        rect m1 [expr {$ring_side - 0.145}] -10.2 [expr {$ring_side + 0.145}] -3.0
+    }
+
+    # M2 in its isolated p-well, body tied to s2 through the end stripes
+    rf_row m2 0 $m2_nf
+    ring 0 0 $m2_ring [expr {2 * $ring_y}]
+    set half [expr {$m2_ring / 2.0}]
+    rect m1 [expr {-$half}] -1.0 [stripe 0 $m2_nf 0] 1.0
+    rect m1 [stripe 0 $m2_nf $m2_nf] -1.0 $half 1.0
+    set well_x [expr {$half + 1.65}]
+    set well_y [expr {$ring_y + 1.65}]
+    deep_well [expr {-$well_x}] [expr {-$well_y}] $well_x $well_y
+
+    # M2 drain straight up and source up past both ends, both on metal3
+    set x1 [expr {[stripe 0 $m2_nf 1] - 0.13}]
+    set x2 [expr {[stripe 0 $m2_nf [expr {$m2_nf - 1}]] + 0.13}]
+    rect m3 [expr {$x1 - 1.9}] -2.45 [expr {$x2 + 1.9}] -0.25
+    rect m3 [expr {$x1 - 1.9}] -2.45 [expr {$x1 - 0.4}] 9.5
+    rect m3 [expr {$x2 + 0.4}] -2.45 [expr {$x2 + 1.9}] 9.5
+    pin s2 m3 [expr {$x1 - 1.9}] 8.5 [expr {$x2 + 1.9}] 9.5
+    pin d2 m3 $x1 0.25 $x2 8.0
+    set left [stripe 0 $m2_nf 0]
+    set right [stripe 0 $m2_nf $m2_nf]
+    rect m2 [expr {$right + 0.15}] 2.9 [expr {$right + 0.45}] 7.0
+    pin g2 m2 [expr {$left - 0.45}] 2.9 [expr {$left - 0.15}] 7.0
+
+    # M1 buses under the row
+    set west [expr {-$m1_x - $m1_nf * $::pitch / 2.0 - 0.45}]
+    set east [expr {-$west}]
+    pin g1 m2 $west -5.0 $east -4.4
+    set x1 [expr {[stripe -$m1_x $m1_nf 1] - 0.13}]
+    pin s1 m3 $x1 -7.4 [expr {-$x1}] -5.4
+    set strap [expr {-$m1_x - $m1_ring / 2.0 + 0.17}]
+    pin d1 m3 $strap -9.1 [expr {-$strap}] -7.9
+    set x [expr {$m1_x + $m1_ring / 2.0 + 0.145}]
+    pin vss m1 [expr {-$x}] -10.2 $x -9.6
+    box values [i [expr {-$well_x - 0.145}]] [i -1] [i [expr {-$well_x + 0.085}]] [i 1]
+    label vdd c m1
+}
+
+
+# Transistors of the OTA, each in its own kit guard ring with metal1 on the
+# ring's left and right sides. A device is kept as a dict of its placement.
+proc mos {name model x y w l nf} {
+    device $name $model $x $y w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    set pfet [string match *pfet* $model]
+    set pitch [expr {$l + 0.29}]
+    set lift [expr {$pfet || $l < 0.185 ? 0.205 : 0.16}]
+    set pad [expr {$l < 0.5 ? 0.145 : $l / 2.0 - 0.02}]
+    return [dict create x $x y $y w $w nf $nf pitch $pitch lift $lift pad $pad \
+        ring_x [expr {$nf * $pitch / 2.0 + 0.57}] \
+        ring_y [expr {$w / 2.0 + ($pfet ? 0.83 : 0.785)}]]
+}
+
+proc sx {dev k} {
+    dict with dev { return [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+}
+
+proc fx {dev k} {
+    dict with dev { return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}] }
+}
+
+# gate bus over the pads of fingers first to last, with metal2 on top
+proc gate {dev side first last {m2 {}}} {
+    dict with dev {
+        set y1 [expr {$y + $side * ($w / 2.0 + $lift)}]
+        set y2 [expr {$y1 + $side * 0.26}]
+        set half [expr {max($pad, 0.2)}]
+    }
+    set x1 [expr {[fx $dev $first] - $half}]
+    set x2 [expr {[fx $dev $last] + $half}]
+    rect m1 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.03}] $y1 [expr {$x2 - 0.03}] $y2
+    rect m2 $x1 [expr {$y1 - $side * 0.02}] $x2 [expr {$y2 + $side * 0.02}]
+    return [list $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]]
+}
+
+# via1 on stripe k over y1..y2, with metal2 over it
+proc tap {dev k y1 y2} {
+    set x [sx $dev $k]
+    rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.06}] [expr {$x + 0.145}] [expr {$y2 + 0.06}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
+}
+
+# via1 on the guard ring's left (-1) or right (1) side over y1..y2
+proc ring_tap {dev side y1 y2} {
+    set x [expr {[dict get $dev x] + $side * [dict get $dev ring_x]}]
+    rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.03}] [expr {$x + 0.15}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# metal1 over an unused pad of a short gate, which is under the least m1 area
+proc pad_fill {dev side} {
+    dict with dev {
+        set y1 [expr {$y + $side * ($w / 2.0 + $lift)}]
+        set y2 [expr {$y1 + $side * 0.3}]
+    }
+    rect m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+proc via2_at {x1 y1 x2 y2} {
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+    rect m3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+}
+
+proc bias_ota {} {
+    set west -7.6
+    set nf8 sky130_fd_pr__nfet_01v8
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set pf8 sky130_fd_pr__pfet_01v8
+
+    # input pair, inn units around the inp unit: B B A B B
+    set pair [mos pair $lvt 0 0 4 1 10]
+    foreach k {1 3 7 9} { tap $pair $k 0.9 1.8 }
+    rect m2 [expr {[sx $pair 1] - 0.13}] 0.85 [expr {[sx $pair 9] + 0.13}] 1.85
+    foreach k {0 2 4 6 8 10} { tap $pair $k -1.8 -0.9 }
+    rect m2 [expr {[sx $pair 0] - 0.13}] -1.85 [expr {[sx $pair 10] + 0.13}] -0.85
+    tap $pair 5 -0.45 0.45
+    via2_at -0.14 -0.3 0.14 0.3
+    gate $pair 1 0 3
+    lassign [gate $pair 1 6 9] x1 y1 x2 y2
+    pin inn m2 $west [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
+    lassign [gate $pair -1 4 5] x1 y1 x2 y2
+    pin inp m2 $west [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
+    rect m1 [expr {-[dict get $pair ring_x] - 0.115}] -6.2 [expr {-[dict get $pair ring_x] + 0.115}] 0
+
+    # tail, reference and the bias off switch
+    set row -6.07
+    set tail [mos tail $nf8 -2.0 $row 4 1 5]
+    set ref [mos ref $nf8 3.6 $row 4 1 1]
+    set off [mos bias_off $nf8 6.3 $row 0.42 0.15 1]
+    foreach k {1 3 5} { tap $tail $k [expr {$row + 0.3}] [expr {$row + 1.8}] }
+    rect m2 [expr {[sx $tail 1] - 0.13}] [expr {$row + 0.25}] [expr {[sx $tail 5] + 0.13}] [expr {$row + 1.85}]
+    foreach k {0 2 4} { tap $tail $k [expr {$row - 1.8}] [expr {$row - 0.3}] }
+    tap $ref 0 [expr {$row - 1.8}] [expr {$row - 0.3}]
+    tap $ref 1 [expr {$row + 0.3}] [expr {$row + 1.8}]
+    foreach k {1 5} {
+        set x [sx $tail $k]
+        via2_at [expr {$x - 0.14}] [expr {$row + 0.4}] [expr {$x + 0.14}] [expr {$row + 1.7}]
+        via2_at [expr {$x - 0.14}] -1.75 [expr {$x + 0.14}] -0.95
+        rect m3 [expr {$x - 0.2}] [expr {$row + 0.35}] [expr {$x + 0.2}] -0.9
+    }
+    lassign [gate $tail 1 0 4] x1 y1 x2 y2
+    gate $ref 1 0 0
+    rect m2 $x1 [expr {$y1 - 0.02}] 8.6 [expr {$y2 + 0.02}]
+    set x [sx $ref 1]
+    rect m2 [expr {$x - 0.13}] [expr {$row + 0.25}] [expr {$x + 0.13}] $y2
+    tap $off 1 [expr {$row - 0.13}] [expr {$row + 0.13}]
+    rect m2 [expr {[sx $off 1] - 0.13}] [expr {$row - 0.18}] [expr {[sx $off 1] + 0.13}] $y2
+    rect m1 [expr {[dict get $off x] - [dict get $off ring_x]}] [expr {$row - 0.1}] [sx $off 0] [expr {$row + 0.1}]
+    pad_fill $off 1
+    lassign [gate $off -1 0 0] x1 y1 x2 y2
+    rect m2 $x1 [expr {$y1 - 0.02}] 7.6 [expr {$y2 + 0.02}]
+    via2_at 7.26 [expr {$y1 - 0.01}] 7.54 [expr {$y2 + 0.01}]
+    set vss_y1 [expr {$row - 1.85}]
+    set vss_y2 [expr {$row - 0.25}]
+    pin vss m2 $west $vss_y1 5.8 $vss_y2
+    foreach dev [list $tail $ref] {
+        foreach side {-1 1} { ring_tap $dev $side [expr {$vss_y1 + 0.1}] [expr {$vss_y2 - 0.1}] }
+    }
+    ring_tap $off -1 [expr {$vss_y1 + 0.1}] [expr {$vss_y2 - 0.1}]
+    rect m1 [expr {-[dict get $pair ring_x] - 0.115}] -6.2 [expr {[dict get $tail x] - [dict get $tail ring_x]}] -5.9
+
+    # resistor segments, both ends at the top: ref_top r1 r2 r3 r4 nbias
+    set res_x 12.0
+    set res_y 0.5
+    device res sky130_fd_pr__res_high_po_0p35 $res_x $res_y w 0.35 l 33 nx 4 guard 1 viagl 100 viagr 100
+    set res_ring [expr {$res_x - 1.985}]
+    rect m1 [expr {[dict get $off x] + [dict get $off ring_x] - 0.115}] [expr {$row - 0.9}] $res_ring [expr {$row - 0.6}]
+    set top [expr {$res_y + 16.445}]
+    set bottom [expr {$res_y - 16.445}]
+    foreach {a b} {0 1 2 3} {
+        set x1 [expr {$res_x + ($a - 1.5) * 0.83 - 0.125}]
+        set x2 [expr {$res_x + ($b - 1.5) * 0.83 + 0.125}]
+        rect m1 $x1 [expr {$bottom - 2.1}] $x2 $bottom
+    }
+    rect m1 [expr {$res_x - 0.54}] $top [expr {$res_x + 0.54}] [expr {$top + 2.1}]
+    set ref_top_x [expr {$res_x - 1.245}]
+    set nbias_x [expr {$res_x + 1.245}]
+    rect m1 [expr {$ref_top_x - 0.15}] 16.72 [expr {$ref_top_x + 0.15}] 17.08
+    rect via1 [expr {$ref_top_x - 0.13}] 16.77 [expr {$ref_top_x + 0.13}] 17.03
+    rect m2 [expr {$ref_top_x - 0.2}] 16.72 [expr {$ref_top_x + 0.2}] 17.08
+    rect m1 [expr {$nbias_x - 0.15}] 17.93 [expr {$nbias_x + 0.15}] 18.37
+    rect via1 [expr {$nbias_x - 0.13}] 18.0 [expr {$nbias_x + 0.13}] 18.3
+    rect m2 8.2 17.95 [expr {$nbias_x + 0.13}] 18.35
+    via2_at 8.26 18.01 8.54 18.29
+    rect m3 8.2 [expr {$row + 2.11}] 8.6 18.32
+    via2_at 8.26 [expr {$row + 2.15}] 8.54 [expr {$row + 2.43}]
+
+    # mirror load, diode between the outputs: O O D O O
+    set load_y 8.8
+    set units {}
+    foreach x {-5.2 -2.6 0 2.6 5.2} w {8 8 7.27 8 8} name {load1 load2 diode load3 load4} {
+        lappend units [mos $name $pf8 $x $load_y $w 0.5 1]
+    }
+    rect nwell -6.45 [expr {$load_y - 5.095}] 6.45 [expr {$load_y + 5.095}]
+    rect nwell -3.055 [expr {$load_y + 5.0}] 3.055 17.9
+    foreach dev $units {
+        tap $dev 1 10.05 12.25
+        foreach side {-1 1} { ring_tap $dev $side 10.05 12.25 }
+        lassign [gate $dev 1 0 0] x1 y1 x2 y2
+        rect m2 [expr {[dict get $dev x] - 0.2}] $y1 [expr {[dict get $dev x] + 0.2}] 14.4
+    }
+    pin vdd m2 $west 10.0 6.3 12.3
+    rect m2 -5.6 14.0 5.6 14.4
+    foreach n {0 1 3 4} { tap [lindex $units $n] 0 5.3 7.6 }
+    rect m2 [expr {[sx [lindex $units 0] 0] - 0.13}] 5.25 [expr {[sx [lindex $units 1] 0] + 0.13}] 7.65
+    rect m2 [expr {[sx [lindex $units 3] 0] - 0.13}] 5.25 [expr {[sx [lindex $units 4] 0] + 0.13}] 7.65
+
+    # diode drain, inp drain and the mirror gates on one metal3 column
+    set diode [lindex $units 2]
+    tap $diode 0 5.6 7.6
+    via2_at -0.535 5.7 -0.255 7.5
+    via2_at -0.5 14.06 0.1 14.34
+    rect m3 -0.6 -0.33 0.2 14.43
+
+    # outputs of the load to the drains of the inn units
+    foreach x1 {-5.2 4.5} {
+        set x2 [expr {$x1 + 0.4}]
+        via2_at $x1 5.35 $x2 7.55
+        via2_at $x1 0.95 $x2 1.75
+    }
+    pin out m3 -5.23 0.92 -4.77 7.58
+    rect m3 4.47 0.92 4.93 7.58
+
+    # off switch of the mirror and the reference switch
+    set switch_y 16.6
+    set mirror_off [mos mirror_off $pf8 -2.0 $switch_y 0.42 0.15 1]
+    set ref_switch [mos ref_switch $pf8 2.0 $switch_y 1 0.15 1]
+    foreach dev [list $mirror_off $ref_switch] {
+        set ring [expr {[dict get $dev x] + [dict get $dev ring_x]}]
+        rect m1 [sx $dev 1] [expr {$switch_y - 0.1}] $ring [expr {$switch_y + 0.1}]
+        rect m1 [expr {$ring - 0.115}] $switch_y [expr {$ring + 0.115}] 18.4
+        ring_tap $dev 1 18.35 18.65
+    }
+    rect m2 -7.2 18.3 3.0 18.7
+    via2_at -7.14 18.36 -6.86 18.64
+    via2_at -7.14 10.1 -6.86 12.2
+    rect m3 -7.2 10.05 -6.8 18.7
+    pad_fill $mirror_off -1
+    pad_fill $ref_switch 1
+    tap $mirror_off 0 16.47 16.73
+    rect m2 [expr {[sx $mirror_off 0] - 0.13}] 14.0 [expr {[sx $mirror_off 0] + 0.13}] 16.78
+    lassign [gate $mirror_off 1 0 0] x1 y1 x2 y2
+    pin en m2 $west [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
+    tap $ref_switch 0 16.2 17.0
+    rect m2 [expr {[sx $ref_switch 0] - 0.13}] 16.75 [expr {$ref_top_x + 0.13}] 17.05
+    lassign [gate $ref_switch -1 0 0] x1 y1 x2 y2
+    rect m2 $x1 [expr {$y1 - 0.02}] 7.6 [expr {$y2 + 0.02}]
+    via2_at 7.26 [expr {$y1 - 0.01}] 7.54 [expr {$y2 + 0.01}]
+    pin en_b m3 7.2 [expr {$row - 0.75}] 7.6 [expr {$y2 + 0.04}]
+}
+
+# Leaves, each written to build/layout/LEAF.gds
+foreach leaf {rf_pair bias_ota} {
+    cellname create $leaf
+    load $leaf
+    $leaf
+    select top cell
+    gds write $out/$leaf.gds
+}
+quit -noprompt
