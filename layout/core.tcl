@@ -187,8 +187,7 @@ proc mos {name model x y w l nf} {
     set lift [expr {$pfet || $l < 0.185 ? 0.205 : 0.16}]
     set pad [expr {$l < 0.5 ? 0.145 : $l / 2.0 - 0.02}]
     return [dict create x $x y $y w $w nf $nf pitch $pitch lift $lift pad $pad \
-        ring_x [expr {$nf * $pitch / 2.0 + 0.57}] \
-        ring_y [expr {$w / 2.0 + ($pfet ? 0.83 : 0.785)}]]
+        ring_x [expr {$nf * $pitch / 2.0 + 0.57}]]
 }
 
 proc sx {dev k} {
@@ -200,7 +199,7 @@ proc fx {dev k} {
 }
 
 # gate bus over the pads of fingers first to last, with metal2 on top
-proc gate {dev side first last {m2 {}}} {
+proc gate {dev side first last} {
     dict with dev {
         set y1 [expr {$y + $side * ($w / 2.0 + $lift)}]
         set y2 [expr {$y1 + $side * 0.26}]
@@ -393,6 +392,8 @@ proc bias_ota {} {
 }
 
 # Leaves, each written to build/layout/LEAF.gds
+# A new leaf is a proc of its own name above, drawn with the same helpers, and
+# an entry here and in LEAVES of the Makefile.
 foreach leaf {rf_pair bias_ota} {
     cellname create $leaf
     load $leaf
