@@ -29,7 +29,7 @@ def main(source, target):
         cell = layout.create_cell(name)
         cell.copy_tree(part.cell(name))
         box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.center().y)))
         x += box.width() + GAP_UM
 
     view = lay.LayoutView()
