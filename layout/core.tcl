@@ -93,14 +93,14 @@ proc rf_row {name xc nf} {
         if {$k % 2} {
             rect via1 [expr {$x - 0.13}] -2.4 [expr {$x + 0.13}] -0.15
         } else {
-            rect via1 [expr {$x - 0.13}] 0.15 [expr {$x + 0.13}] 2.15
+            rect via1 [expr {$x - 0.13}] 0.15 [expr {$x + 0.13}] 1.9
         }
     }
     set x1 [expr {[stripe $xc $nf 1] - 0.13}]
     set x2 [expr {[stripe $xc $nf [expr {$nf - 1}]] + 0.13}]
-    rect m2 $x1 0.1 $x2 2.2
+    rect m2 $x1 0.1 $x2 1.95
     rect m2 $x1 -2.45 $x2 -0.1
-    rect via2 [expr {$x1 + 0.1}] 0.3 [expr {$x2 - 0.1}] 2.05
+    rect via2 [expr {$x1 + 0.1}] 0.3 [expr {$x2 - 0.1}] 1.8
     rect via2 [expr {$x1 + 0.1}] -2.35 [expr {$x2 - 0.1}] -0.3
 }
 
@@ -124,11 +124,11 @@ proc rf_pair {} {
         set strap [expr {$ring_side - $side * 0.17}]
         rect m3 $x1 -7.4 $x2 -0.25
         if {$side < 0} {
-            rect m3 $strap 0.25 $x2 2.25
-            rect m3 $strap -9.1 [expr {$strap + 0.55}] 2.25
+            rect m3 $strap 0.25 $x2 2.0
+            rect m3 $strap -9.1 [expr {$strap + 0.55}] 2.0
         } else {
-            rect m3 $x1 0.25 $strap 2.25
-            rect m3 [expr {$strap - 0.55}] -9.1 $strap 2.25
+            rect m3 $x1 0.25 $strap 2.0
+            rect m3 [expr {$strap - 0.55}] -9.1 $strap 2.0
         }
         # gate down on metal2
         set left [stripe $xc $m1_nf 0]
@@ -156,7 +156,7 @@ proc rf_pair {} {
     rect m3 [expr {$x1 - 1.9}] -2.45 [expr {$x1 - 0.4}] 9.5
     rect m3 [expr {$x2 + 0.4}] -2.45 [expr {$x2 + 1.9}] 9.5
     pin s2 m3 [expr {$x1 - 1.9}] 8.5 [expr {$x2 + 1.9}] 9.5
-    rect m3 $x1 0.25 $x2 2.25
+    rect m3 $x1 0.25 $x2 2.0
     pin d2 m3 -3.0 0.25 3.0 8.0
     set left [stripe 0 $m2_nf 0]
     set right [stripe 0 $m2_nf $m2_nf]
