@@ -6,7 +6,7 @@
 * tied to its own source s2, which removes the body effect from VG2's headroom.
 * The deep n-well under M2's p-well is tied to vdd. Magic extracts no device
 * for the p-well to deep n-well junction or for the deep n-well to substrate,
-* so vdd connects to nothing here; the extracted netlist carries both as
+* so vdd connects to nothing here. The extracted netlist carries both as
 * capacitance.
 .subckt rf_pair d1 g1 s1 d2 g2 s2 vdd vss
 
