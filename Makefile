@@ -7,12 +7,15 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := sparams noise tempco supply function estimate linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := rf_pair bias_ota
+PYTHON_EXE ?= python3
 
 # crossings, run outside CI
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
 CROSSING_BENCHES := sparams noise stability function estimate
 
-.PHONY: all venv test pytest signoff plots crossings $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
+.PHONY: all venv test pytest signoff plots layout picture crossings $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -28,13 +31,28 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-$(BENCHES:%=bench-%): bench-%: venv
+$(BENCHES:%=bench-%): bench-%: venv layout
 	signoff sim signoff/lna.toml $* --corner $(CORNER)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# drawn core leaves, written to build/layout
+# Magic exits 0 even when the script stops on an error, so each leaf's GDS is
+# removed first and must be there again afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f $(LEAVES:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	@for leaf in $(LEAVES); do \
+	  test -s build/layout/$$leaf.gds || { cat build/layout.log; echo "error: layout/core.tcl wrote no $$leaf"; exit 1; }; \
+	done
+
+# picture of the drawn leaves for the design notes
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/core_layout.png
+
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -48,7 +66,7 @@ test: pytest signoff
 crossings: $(CROSSINGS:%=crossing-%)
 	$(PYTHON) -m frontend.crossings doc/crossings.rst $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner))
 
-$(CROSSINGS:%=crossing-%): crossing-%: venv
+$(CROSSINGS:%=crossing-%): crossing-%: venv layout
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 8 -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
 

@@ -83,6 +83,22 @@ make venv
 make
 ```
 
+While designing, run one bench at one corner through the Makefile, which puts
+the virtual environment's Python (and so scikit-rf) on the PATH for the
+post-scripts:
+
+```
+make bench-estimate CORNER=slow_hot
+```
+
+A bare `signoff sim signoff/lna.toml estimate --corner slow_hot` works too, but
+only after `source .venv/bin/activate`.
+
+`make crossings` runs sparams, noise, stability, function and estimate (8
+seeds) at the crossings of `crossings/crossings.toml`, a configuration outside
+`signoff/` that CI never runs, and writes `doc/crossings.rst`. It takes about
+20 minutes on 8 cores with `make -j4 crossings`.
+
 `make test` is the test command that CI runs: the pytest suite, then
 `signoff run` on each configuration in `signoff/`. `signoff` is the project's
 sign-off tool and must be on the PATH. Its last line is its verdict, and only
