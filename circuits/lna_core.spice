@@ -11,8 +11,9 @@ xpair d1 vg1 rfin d2 g2 mid vdd vss rf_pair
 xc_g1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * interstage tank, about 7 kohm of poly across the coil
-* The coil puts the gain peak at 2.45 GHz at tt, 2.49 GHz at slow_hot.
-xl_mid d1 mid vss coil ind=14.1n
+* The coil is tuned with the drawn rf_pair's drain capacitance, which puts
+* the gain peak at 2.42 GHz at tt and 2.45 GHz at slow_hot.
+xl_mid d1 mid vss coil ind=13.3n
 xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=30
 * 3.1 pF leaves 21 ohm under M2's source. The degeneration flattens M2's gm
 * over temperature (2.16 dB of gain change at tt against 2.54 dB with 5 pF)
@@ -24,20 +25,18 @@ xc_couple d1 g2 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xr_g2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.3
 
 * load tank
-* 47 ohm of poly sets the drain resistance near 43 ohm, so the coil carries
+* 56 ohm of poly sets the drain resistance near 50 ohm, so the coil carries
 * about 2% of the drain conductance and its Q fall stays out of the gain. The
 * drain is loaded this far because a matched drain near 500 ohm puts S21
 * about 10 dB above its target.
 xl_load vdd d2 vss coil ind=12n
-xr_load vdd d2 vss sky130_fd_pr__res_high_po w=30 l=3
+xr_load vdd d2 vss sky130_fd_pr__res_high_po w=30 l=3.8
 
-* output pad
-* With the 6 ohm series resistor the drain resistor makes an L-pad that
-* looks back close to 50 ohm with no coil in the signal path.
-* 9.8 pF keeps the block's reactance near 7 ohm, so the MIM corner barely
-* moves S22.
-xc_out d2 out_block sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xr_series out_block rfout vss sky130_fd_pr__res_high_po w=120 l=1
+* output block
+* The drain resistor alone looks back close to 50 ohm, with no coil in the
+* signal path. 9.8 pF keeps the block's reactance near 7 ohm, so the MIM
+* corner barely moves S22.
+xc_out d2 rfout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * 5.3 kohm holds rfout at 0 V for the T switch, 1% of the port's conductance
 xr_out rfout vss vss sky130_fd_pr__res_high_po w=1 l=15
 
