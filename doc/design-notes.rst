@@ -47,8 +47,10 @@ M2 below its transconductance ZTC point
 VG2 out of headroom with M2's body on VSS
   With M2's body at VSS the body effect raised its VGS enough that VG2 no
   longer fit under a 1.62 V supply. M2 now sits in an isolated p-well tied to
-  its source, and the replica's M2 copy does the same. The p-well to deep
-  n-well junction is not in the schematic yet.
+  its source, and the replica's M2 copy does the same. The deep n-well is
+  tied to the vdd port of rf_pair. Magic extracts no device for the p-well to
+  deep n-well junction, so that port connects to nothing inside the
+  schematic either.
 
 Gain target of 15 dB at tt
   Reaching the plan's 15 dB at tt cost gain flatness over temperature. The
@@ -230,6 +232,69 @@ The margins left for layout are thin: S21 at slow_hot is 10.63 dB against the
 10.43 dB. IIP3 at tt fell from -13.3 to -15.4 dBm with the new output (linearity
 bench), and would have been -17.0 dBm with the old 5 pF bypass. The cause was
 not separated further. IIP3 is a stretch row.
+
+Drawn core
+----------
+
+layout/core.tcl draws the leaves from the kit's device generators, and every
+row of ``signoff/lna.toml`` simulates the extracted leaves that exist (kind
+models with a layout key and ``parasitics = "c"``). Each drawn leaf also has a
+configuration of kind analog with one row on that leaf alone, which the
+``signoff run`` of CI judges with DRC, LVS and extraction.
+
+===========  ================  ==========  ==============================
+Leaf         Size (um)         Wiring (fF)  Row of its own configuration
+===========  ================  ==========  ==============================
+rf_pair      47.86 x 19.70     198.4       gm1 at its bias, at least 30 mS
+bias_ota     21.80 x 38.71     90.6        offset from the tap, at most 5 mV
+===========  ================  ==========  ==============================
+
+(``signoff run signoff/rf_pair.toml`` and ``signoff/bias_ota.toml``.) M2's
+isolated p-well can't share a well with M1, so the two can't be interdigitated
+finger by finger. M1 is split into two rows of 16 fingers, one on each side of
+M2's deep n-well, and M2 has 32 fingers, so the two centroids coincide. Each
+row has a dummy finger at each end tied to that device's source. M1's nets
+leave below the rows and M2's above them, so no M1 net crosses M2. In
+bias_ota the input pair is one lvt row laid out inn inn inp inn inn, and the
+mirror load load diode load load, each with its odd device in the centre.
+
+Drain coupled to gate in rf_pair
+  The first extraction gave 12.27 dB of S21 at tt against 14.17 dB on the
+  schematic. Removing one extracted capacitor at a time (scratch runs through
+  a configuration outside ``signoff/``) showed that 7.8 fF from M2's drain to
+  its gate cost 0.9 dB. It came from a metal2 gate strip beside the drain
+  plate. The top gate bus now reaches metal2 only at the row end and the drain
+  plates were lowered clear of it, which cut that capacitance to 4.7 fF.
+  Moving M1's drain off metal4 and shortening d2's lead then brought S21 to
+  12.77 dB at tt. The rest is about 0.76 fF between neighbouring 5 um stripes
+  inside the generator's device, some 24 fF a device, which rerouting can't
+  remove.
+
+Interstage retuned for the drawn pair
+  With the matched output of the section above and the drawn rf_pair, S21
+  peaked at 2.35 GHz at tt and read 9.77 dB at slow_hot, because about 40 fF
+  of layout capacitance sits on each drain. The interstage coil went from
+  14.1 to 13.3 nH, which moved the peak to 2.42 GHz at tt and 2.45 GHz at
+  slow_hot but bought only 0.08 dB there. The drain resistor then went from
+  47 to 56 ohm and the 6 ohm series resistor was removed, which the output's
+  S22 margin allowed. On the extracted rf_pair and bias_ota, S21 is 15.43,
+  11.14, 15.67 and 18.37 dB at tt, slow_hot, slow_cold and fast_cold, worst
+  S22 -14.5 dB, noise figure 2.84 dB at tt and 4.57 dB at slow_hot, least mu
+  1.050, and the gain change at tt 2.19 dB.
+
+Guard ring and via rules
+  The kit's guard ring with metal1 vias on all four sides drew overlapping
+  contact arrays at its corners (24 mcon.2 and 16 met1.1 errors), so its vias
+  are drawn on the two tied sides only. A dummy's metal1 tie that ended 0.02
+  um inside the next stripe, row-end vias with 0.02 um of metal1 around them,
+  gate pads under the metal1 minimum area and via1 on 0.23 um stripes each
+  needed a small metal1 patch. The OTA's load and switch n-wells were 1.11 um
+  apart against 1.27 um and are now merged.
+
+Missing join on the OTA's inn gates
+  LVS found three lvt device classes against two, because the metal2 that
+  joins both halves of the inn bus was missing and one group of inn fingers
+  had a floating gate. The inn pin strip now spans both halves.
 
 Crossings outside CI
 --------------------
