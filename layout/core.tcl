@@ -391,10 +391,272 @@ proc bias_ota {} {
     pin en_b m3 7.2 [expr {$row - 0.75}] 7.6 [expr {$y2 + 0.04}]
 }
 
+# MIM unit, strap on the left, centred at (x, y). The top plate's metal4 spans
+# x - 1.075 to x + 2.535 and the bottom plate's metal3 x - 2.93 to x + 2.93.
+proc mim_unit {name x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 4 l 4
+    select cell $name
+    sideways
+    lassign [box values] x1 y1 x2 y2
+    shift [expr {[i $x] - ($x1 + $x2) / 2}] [expr {[i $y] - ($y1 + $y2) / 2}]
+    select clear
+}
+
+# Common-centroid places of a cols x rows array for groups {name count ...}.
+# Mirror pairs are filled from the centre outwards. An odd group takes the centre
+# if there is one, two odd groups share the innermost free pair, and the group
+# furthest behind its share takes each next pair, so every group spreads from
+# the centre. Spare places go to "dummy", outermost.
+proc centroid_plan {cols rows groups} {
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set index [expr {$r * $cols + $c}]
+            set mirror [expr {($rows - 1 - $r) * $cols + ($cols - 1 - $c)}]
+            if {$index > $mirror} continue
+            set u [expr {2 * $c - $cols + 1}]
+            set v [expr {2 * $r - $rows + 1}]
+            lappend pairs [list [expr {$u * $u + $v * $v}] $index $mirror]
+        }
+    }
+    set pairs [lsort -integer -index 0 [lsort -integer -index 1 $pairs]]
+
+    set total 0
+    foreach {name count} $groups { incr total $count }
+    set spare [expr {$cols * $rows - $total}]
+    if {$spare > 0} { lappend groups dummy $spare }
+    set left [dict create {*}$groups]
+    set plan [dict create]
+
+    if {[llength $pairs] && [lindex $pairs 0 1] == [lindex $pairs 0 2]} {
+        set centre [lindex $pairs 0 1]
+        set pairs [lrange $pairs 1 end]
+        foreach {name count} [lsort -integer -stride 2 -index 1 $groups] {
+            if {$count % 2} {
+                dict set plan $centre $name
+                dict incr left $name -1
+                break
+            }
+        }
+    }
+
+    set odd {}
+    dict for {name count} $left { if {$count % 2} { lappend odd $name } }
+    foreach {first second} $odd {
+        set pair [lindex $pairs 0]
+        set pairs [lrange $pairs 1 end]
+        dict set plan [lindex $pair 1] $first
+        dict set plan [lindex $pair 2] $second
+        dict incr left $first -1
+        dict incr left $second -1
+    }
+
+    if {[dict exists $left dummy]} {
+        for {set k 0} {$k < [dict get $left dummy] / 2} {incr k} {
+            set pair [lindex $pairs end]
+            set pairs [lrange $pairs 0 end-1]
+            dict set plan [lindex $pair 1] dummy
+            dict set plan [lindex $pair 2] dummy
+        }
+        dict unset left dummy
+    }
+
+    set share [dict map {name count} $left { expr {max($count / 2, 1)} }]
+    set taken [dict map {name count} $left { expr 0 }]
+    foreach pair $pairs {
+        set best ""
+        dict for {name count} $left {
+            if {$count < 2} continue
+            set lag [expr {double([dict get $taken $name]) / [dict get $share $name]}]
+            if {$best eq "" || $lag < $best_lag} { set best $name; set best_lag $lag }
+        }
+        dict set plan [lindex $pair 1] $best
+        dict set plan [lindex $pair 2] $best
+        dict incr left $best -2
+        dict incr taken $best
+    }
+    return $plan
+}
+
+proc injector_caps {} {
+    set units_a 4
+    set units_t 1
+    set units_b1 8
+    set units_b2 7
+    set cells_n 35
+
+    # top plate and bottom plate of each group
+    set plates {a {tone a} t {t din} b1 {tone n} b2 {m din}}
+    set total [expr {$units_a + $units_t + $units_b1 + $units_b2}]
+    set cols [expr {int(ceil(sqrt($total)))}]
+    set rows [expr {int(ceil(double($total) / $cols))}]
+    set plan [centroid_plan $cols $rows [list a $units_a t $units_t b1 $units_b1 b2 $units_b2]]
+
+    # Every unit has its own track beside its column, metal4 from the top plate
+    # up to the top buses and metal3 from the bottom plate down to the bottom
+    # buses. Tone stays above the array and din below it, and a vss shield runs
+    # between neighbouring tracks, because bare tracks 0.4 um apart coupled
+    # 7 fF from tone to m and 4 fF from a to din.
+    set track 1.4
+    set group [expr {$rows * $track + 0.1}]
+    set pitch_x [expr {5.86 + 2 * $group + 0.6}]
+    set pitch_y 5.6
+    set x0 [expr {-($cols - 1) / 2.0 * $pitch_x}]
+    set y0 [expr {-($rows - 1) / 2.0 * $pitch_y}]
+    set west [expr {$x0 - $pitch_x}]
+    set east [expr {$x0 + $cols * $pitch_x}]
+    set y_low [expr {$y0 - $pitch_y}]
+    set y_high [expr {$y0 + $rows * $pitch_y}]
+
+    # buses with vss shields between them, since bare neighbours gave 8 fF from
+    # tone to t and 10 fF from n to din
+    foreach net {tone t m} k {0 1 2} {
+        set bus($net) [expr {$y_high + 4.0 + $k * 1.8}]
+        pin $net m3 [expr {$west - 0.4}] [expr {$bus($net) - 0.4}] [expr {$east + 0.4}] [expr {$bus($net) + 0.4}]
+    }
+    foreach net {din n a} k {0 1 2} {
+        set bus($net) [expr {$y_low - 3.2 - $k * 1.8}]
+        pin $net m4 [expr {$west - 0.4}] [expr {$bus($net) - 0.4}] [expr {$east + 0.4}] [expr {$bus($net) + 0.4}]
+    }
+    foreach y [list [expr {$bus(tone) + 0.9}] [expr {$bus(t) + 0.9}]] {
+        rect m3 [expr {$west - 2.91}] [expr {$y - 0.2}] [expr {$east + 0.4}] [expr {$y + 0.2}]
+        rect via3 [expr {$west - 2.83}] [expr {$y - 0.16}] [expr {$west - 2.51}] [expr {$y + 0.16}]
+    }
+    rect m4 [expr {$west - 2.91}] $y_high [expr {$west - 2.43}] [expr {$bus(t) + 1.1}]
+    foreach y [list [expr {$bus(din) - 0.9}] [expr {$bus(n) - 0.9}]] {
+        rect m4 [expr {$west - 2.91}] [expr {$y - 0.2}] [expr {$east + 0.4}] [expr {$y + 0.2}]
+    }
+    set bus(vss) $y_high
+
+    # array and dummy ring
+    for {set r -1} {$r <= $rows} {incr r} {
+        for {set c -1} {$c <= $cols} {incr c} {
+            set x [expr {$x0 + $c * $pitch_x}]
+            set y [expr {$y0 + $r * $pitch_y}]
+            mim_unit cap_${c}_${r} $x $y
+            set inside [expr {$r >= 0 && $r < $rows && $c >= 0 && $c < $cols}]
+            set name dummy
+            if {$inside} { set name [dict get $plan [expr {$r * $cols + $c}]] }
+            if {$name eq "dummy"} {
+                rect m4 [expr {$x - 2.91}] [expr {$y - 1.8}] [expr {$x - 1.0}] [expr {$y + 1.8}]
+            }
+            if {!$inside} continue
+
+            # a spare place inside the array reaches vss on its top track alone
+            set top vss
+            set bottom ""
+            if {$name ne "dummy"} { lassign [dict get $plates $name] top bottom }
+            set up [expr {$x + 3.53 + ($rows - 1 - $r) * $track}]
+            set down [expr {$x - 3.53 - $r * $track}]
+            rect m4 [expr {$x + 2.4}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$y + 0.2}]
+            rect m4 [expr {$up - 0.2}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$bus($top) + 0.3}]
+            rect via3 [expr {$up - 0.16}] [expr {$bus($top) - 0.16}] [expr {$up + 0.16}] [expr {$bus($top) + 0.16}]
+            if {$bottom eq ""} continue
+            rect m3 [expr {$down - 0.2}] [expr {$y - 0.2}] [expr {$x - 2.8}] [expr {$y + 0.2}]
+            rect m3 [expr {$down - 0.2}] [expr {$bus($bottom) - 0.3}] [expr {$down + 0.2}] [expr {$y + 0.2}]
+            rect via3 [expr {$down - 0.16}] [expr {$bus($bottom) - 0.16}] [expr {$down + 0.16}] [expr {$bus($bottom) + 0.16}]
+        }
+    }
+
+    # dummy plates joined to vss, metal3 along the top row, metal4 along the
+    # bottom row and up both outer columns
+    for {set c -1} {$c < $cols} {incr c} {
+        set x [expr {$x0 + $c * $pitch_x}]
+        rect m3 [expr {$x + 2.8}] [expr {$y_high - 1.0}] [expr {$x + $pitch_x - 2.8}] [expr {$y_high + 1.0}]
+        rect m4 [expr {$x + 2.4}] [expr {$y_low - 1.0}] [expr {$x + $pitch_x - 2.8}] [expr {$y_low + 1.0}]
+    }
+    foreach x [list $west $east] {
+        rect m4 [expr {$x - 2.91}] [expr {$y_low - 2.14}] [expr {$x - 2.43}] [expr {$y_high + 2.14}]
+    }
+    box values [i [expr {$west - 2.91}]] [i -1] [i [expr {$west - 2.43}]] [i 1]
+    label vss c m4
+
+    # track shields, each tied to the dummy row it crosses
+    set shield_top [expr {$bus(m) + 0.4}]
+    set shield_bottom [expr {$bus(a) - 0.4}]
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [expr {$x0 + $c * $pitch_x}]
+        for {set k 0} {$k < $rows} {incr k} {
+            set up [expr {$x + 4.23 + $k * $track}]
+            set down [expr {$x - 4.23 - $k * $track}]
+            if {$k == $rows - 1} {
+                rect m4 [expr {$up - 0.2}] [expr {$y_low - 1.0}] [expr {$up + 0.2}] $shield_top
+                rect m3 [expr {$down - 0.2}] $shield_bottom [expr {$down + 0.2}] [expr {$y_high + 1.0}]
+                continue
+            }
+            set y [expr {$y0 + ($rows - 1 - $k) * $pitch_y}]
+            rect m4 [expr {$up - 0.2}] [expr {$y - 0.6}] [expr {$up + 0.2}] $shield_top
+            rect via3 [expr {$up - 0.16}] [expr {$y_high - 0.16}] [expr {$up + 0.16}] [expr {$y_high + 0.16}]
+            set y [expr {$y0 + $k * $pitch_y}]
+            rect m3 [expr {$down - 0.2}] $shield_bottom [expr {$down + 0.2}] [expr {$y + 0.6}]
+            rect via3 [expr {$down - 0.16}] [expr {$y_low - 0.16}] [expr {$down + 0.16}] [expr {$y_low + 0.16}]
+        }
+    }
+
+    # C_N block under the bottom buses, cells in rows with gate bars above and
+    # below and a source-drain bar across the middle. Four rows at most keep
+    # every cell within 15 um of the ring's taps.
+    set cell_rows [expr {min(4, $cells_n)}]
+    set per_row [expr {int(ceil(double($cells_n) / $cell_rows))}]
+    set cell_x 6.0
+    set cell_y 6.4
+    set ring_west [expr {$west - 2.67}]
+    set ring_north [expr {$bus(a) - 2.0}]
+    set n_x [expr {$ring_west + 1.0}]
+    set first_x [expr {$n_x + 3.725}]
+    set last_x [expr {$first_x + ($per_row - 1) * $cell_x}]
+    set vdd_x [expr {$last_x + 3.725}]
+    set top_y [expr {$ring_north - 4.0}]
+    set bottom_y [expr {$top_y - ($cell_rows - 1) * $cell_y}]
+    set ring_width [expr {$vdd_x + 1.0 - $ring_west}]
+    set ring_height [expr {$top_y - $bottom_y + 8.0}]
+    ring [expr {$ring_west + $ring_width / 2.0}] [expr {$ring_north - $ring_height / 2.0}] $ring_width $ring_height
+
+    for {set k 0} {$k < $cells_n} {incr k} {
+        set x [expr {$first_x + ($k % $per_row) * $cell_x}]
+        set y [expr {$top_y - ($k / $per_row) * $cell_y}]
+        device shunt_$k sky130_fd_pr__nfet_01v8 $x $y w 5 l 1 nf 4 guard 0
+    }
+    for {set row 0} {$row < $cell_rows} {incr row} {
+        set y [expr {$top_y - $row * $cell_y}]
+        set in_row [expr {min($per_row, $cells_n - $row * $per_row)}]
+        set x [expr {$first_x + ($in_row - 1) * $cell_x}]
+        rect m1 [expr {$n_x - 0.2}] [expr {$y - 0.3}] [expr {$x + 2.695}] [expr {$y + 0.3}]
+        rect via1 [expr {$n_x - 0.13}] [expr {$y - 0.13}] [expr {$n_x + 0.13}] [expr {$y + 0.13}]
+        foreach side {-1 1} {
+            set y1 [expr {$y + $side * 2.66}]
+            set y2 [expr {$y + $side * 2.89}]
+            rect m1 [expr {$first_x - 2.4}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2)}]
+            set y1 [expr {$y + $side * 2.645}]
+            set y2 [expr {$y + $side * 2.905}]
+            rect m1 [expr {$vdd_x - 0.2}] [expr {min($y1, $y2) - 0.03}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2) + 0.03}]
+            rect via1 [expr {$vdd_x - 0.13}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.13}] [expr {max($y1, $y2)}]
+        }
+    }
+    pin vdd m2 [expr {$vdd_x - 0.2}] [expr {$bottom_y - 3.1}] [expr {$vdd_x + 0.2}] [expr {$top_y + 3.1}]
+
+    # n up to its bus
+    rect m2 [expr {$n_x - 0.2}] [expr {$bottom_y - 0.3}] [expr {$n_x + 0.2}] [expr {$bus(n) + 0.3}]
+    via2_at [expr {$n_x - 0.14}] [expr {$bus(n) - 0.14}] [expr {$n_x + 0.14}] [expr {$bus(n) + 0.14}]
+    rect m3 [expr {$n_x - 0.3}] [expr {$bus(n) - 0.3}] [expr {$n_x + 0.3}] [expr {$bus(n) + 0.3}]
+    rect via3 [expr {$n_x - 0.16}] [expr {$bus(n) - 0.16}] [expr {$n_x + 0.16}] [expr {$bus(n) + 0.16}]
+    rect m4 [expr {$n_x - 0.4}] [expr {$bus(n) - 0.4}] [expr {$west - 0.4}] [expr {$bus(n) + 0.4}]
+
+    # vss down the west dummy column to the ring
+    set y [expr {$ring_north - 2.0}]
+    rect m4 [expr {$west - 2.91}] [expr {$y - 0.5}] [expr {$west - 2.43}] $y_low
+    foreach layer {m3 m2 m1} {
+        rect $layer [expr {$west - 2.91}] [expr {$y - 0.5}] [expr {$west - 2.43}] [expr {$y + 0.5}]
+    }
+    rect via3 [expr {$ring_west - 0.16}] [expr {$y - 0.4}] [expr {$ring_west + 0.16}] [expr {$y + 0.4}]
+    rect via2 [expr {$ring_west - 0.14}] [expr {$y - 0.4}] [expr {$ring_west + 0.14}] [expr {$y + 0.4}]
+    rect via1 [expr {$ring_west - 0.13}] [expr {$y - 0.4}] [expr {$ring_west + 0.13}] [expr {$y + 0.4}]
+}
 # Leaves, each written to build/layout/LEAF.gds
 # A new leaf is a proc of its own name above, drawn with the same helpers, and
 # an entry here and in LEAVES of the Makefile.
-foreach leaf {rf_pair bias_ota} {
+foreach leaf {rf_pair bias_ota injector_caps} {
     cellname create $leaf
     load $leaf
     $leaf
