@@ -509,24 +509,34 @@ proc injector_caps {} {
     set y_low [expr {$y0 - $pitch_y}]
     set y_high [expr {$y0 + $rows * $pitch_y}]
 
-    # buses with vss shields between them, since bare neighbours gave 8 fF from
-    # tone to t and 10 fF from n to din
-    foreach net {tone t m} k {0 1 2} {
-        set bus($net) [expr {$y_high + 4.0 + $k * 1.8}]
+    # buses with vss shields between them, since bare neighbours coupled 8 fF
+    # from tone to t and 10 fF from n to din
+    set bus(tone) [expr {$y_high + 6.0}]
+    set bus(m) [expr {$bus(tone) + 3.6}]
+    set bus(t) [expr {$bus(m) + 1.8}]
+    foreach net {tone m t} {
         pin $net m3 [expr {$west - 0.4}] [expr {$bus($net) - 0.4}] [expr {$east + 0.4}] [expr {$bus($net) + 0.4}]
     }
     foreach net {din n a} k {0 1 2} {
         set bus($net) [expr {$y_low - 3.2 - $k * 1.8}]
         pin $net m4 [expr {$west - 0.4}] [expr {$bus($net) - 0.4}] [expr {$east + 0.4}] [expr {$bus($net) + 0.4}]
     }
-    foreach y [list [expr {$bus(tone) + 0.9}] [expr {$bus(t) + 0.9}]] {
+    foreach y [list [expr {$bus(tone) + 2.7}] [expr {$bus(m) + 0.9}]] {
         rect m3 [expr {$west - 2.91}] [expr {$y - 0.2}] [expr {$east + 0.4}] [expr {$y + 0.2}]
         rect via3 [expr {$west - 2.83}] [expr {$y - 0.16}] [expr {$west - 2.51}] [expr {$y + 0.16}]
     }
-    rect m4 [expr {$west - 2.91}] $y_high [expr {$west - 2.43}] [expr {$bus(t) + 1.1}]
+    rect m4 [expr {$west - 2.91}] $y_high [expr {$west - 2.43}] [expr {$bus(m) + 1.1}]
     foreach y [list [expr {$bus(din) - 0.9}] [expr {$bus(n) - 0.9}]] {
         rect m4 [expr {$west - 2.91}] [expr {$y - 0.2}] [expr {$east + 0.4}] [expr {$y + 0.2}]
     }
+
+    # The m tracks pass under the tone bus on metal1, below a vss plate on
+    # metal2. Every fF from tone to m reaches din through C_B2 while the shunt
+    # switch holds m, and moves reading A by about 4%.
+    rect m2 [expr {$west - 2.91}] [expr {$bus(tone) - 1.2}] [expr {$east + 0.4}] [expr {$bus(tone) + 1.2}]
+    rect m3 [expr {$west - 2.91}] [expr {$bus(tone) - 0.4}] [expr {$west - 2.43}] [expr {$bus(tone) + 0.4}]
+    rect via2 [expr {$west - 2.81}] [expr {$bus(tone) - 0.3}] [expr {$west - 2.53}] [expr {$bus(tone) + 0.3}]
+    rect via3 [expr {$west - 2.83}] [expr {$bus(tone) - 0.3}] [expr {$west - 2.51}] [expr {$bus(tone) + 0.3}]
     set bus(vss) $y_high
 
     # array and dummy ring
@@ -550,7 +560,22 @@ proc injector_caps {} {
             set up [expr {$x + 3.53 + ($rows - 1 - $r) * $track}]
             set down [expr {$x - 3.53 - $r * $track}]
             rect m4 [expr {$x + 2.4}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$y + 0.2}]
-            rect m4 [expr {$up - 0.2}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$bus($top) + 0.3}]
+            if {$top eq "m"} {
+                set below [expr {$bus(tone) - 1.8}]
+                set above [expr {$bus(tone) + 1.8}]
+                rect m4 [expr {$up - 0.2}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$below + 0.2}]
+                rect m4 [expr {$up - 0.2}] [expr {$above - 0.2}] [expr {$up + 0.2}] [expr {$bus(m) + 0.3}]
+                rect m1 [expr {$up - 0.2}] [expr {$below - 0.3}] [expr {$up + 0.2}] [expr {$above + 0.3}]
+                foreach y1 [list $below $above] {
+                    rect m3 [expr {$up - 0.2}] [expr {$y1 - 0.35}] [expr {$up + 0.2}] [expr {$y1 + 0.35}]
+                    rect m2 [expr {$up - 0.2}] [expr {$y1 - 0.3}] [expr {$up + 0.2}] [expr {$y1 + 0.3}]
+                    rect via3 [expr {$up - 0.16}] [expr {$y1 - 0.16}] [expr {$up + 0.16}] [expr {$y1 + 0.16}]
+                    rect via2 [expr {$up - 0.14}] [expr {$y1 - 0.14}] [expr {$up + 0.14}] [expr {$y1 + 0.14}]
+                    rect via1 [expr {$up - 0.13}] [expr {$y1 - 0.13}] [expr {$up + 0.13}] [expr {$y1 + 0.13}]
+                }
+            } else {
+                rect m4 [expr {$up - 0.2}] [expr {$y - 0.2}] [expr {$up + 0.2}] [expr {$bus($top) + 0.3}]
+            }
             rect via3 [expr {$up - 0.16}] [expr {$bus($top) - 0.16}] [expr {$up + 0.16}] [expr {$bus($top) + 0.16}]
             if {$bottom eq ""} continue
             rect m3 [expr {$down - 0.2}] [expr {$y - 0.2}] [expr {$x - 2.8}] [expr {$y + 0.2}]
@@ -573,7 +598,7 @@ proc injector_caps {} {
     label vss c m4
 
     # track shields, each tied to the dummy row it crosses
-    set shield_top [expr {$bus(m) + 0.4}]
+    set shield_top [expr {$bus(t) + 0.4}]
     set shield_bottom [expr {$bus(a) - 0.4}]
     for {set c 0} {$c < $cols} {incr c} {
         set x [expr {$x0 + $c * $pitch_x}]
@@ -585,12 +610,24 @@ proc injector_caps {} {
                 rect m3 [expr {$down - 0.2}] $shield_bottom [expr {$down + 0.2}] [expr {$y_high + 1.0}]
                 continue
             }
-            set y [expr {$y0 + ($rows - 1 - $k) * $pitch_y}]
-            rect m4 [expr {$up - 0.2}] [expr {$y - 0.6}] [expr {$up + 0.2}] $shield_top
+            set y [expr {$y0 + ($rows - 2 - $k) * $pitch_y}]
+            rect m4 [expr {$up - 0.2}] [expr {$y + 0.5}] [expr {$up + 0.2}] $shield_top
             rect via3 [expr {$up - 0.16}] [expr {$y_high - 0.16}] [expr {$up + 0.16}] [expr {$y_high + 0.16}]
-            set y [expr {$y0 + $k * $pitch_y}]
-            rect m3 [expr {$down - 0.2}] $shield_bottom [expr {$down + 0.2}] [expr {$y + 0.6}]
+            set y [expr {$y0 + ($k + 1) * $pitch_y}]
+            rect m3 [expr {$down - 0.2}] $shield_bottom [expr {$down + 0.2}] [expr {$y - 0.5}]
             rect via3 [expr {$down - 0.16}] [expr {$y_low - 0.16}] [expr {$down + 0.16}] [expr {$y_low + 0.16}]
+        }
+    }
+
+    # vss between the rows on metal4, from the last shield of the column to the
+    # west, so that no top plate sees its neighbour above or below
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [expr {$x0 + $c * $pitch_x}]
+        set x1 [expr {$x - $pitch_x + 4.03 + ($rows - 1) * $track}]
+        if {$c == 0} { set x1 [expr {$west - 2.91}] }
+        for {set r -1} {$r < $rows} {incr r} {
+            set y [expr {$y0 + $r * $pitch_y + $pitch_y / 2.0}]
+            rect m4 $x1 [expr {$y - 0.2}] [expr {$x + 2.93}] [expr {$y + 0.2}]
         }
     }
 
