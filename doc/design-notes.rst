@@ -242,14 +242,15 @@ models with a layout key and ``parasitics = "c"``). Each drawn leaf also has a
 configuration of kind analog with one row on that leaf alone, which the
 ``signoff run`` of CI judges with DRC, LVS and extraction.
 
-===========  ================  ==========  ==============================
-Leaf         Size (um)         Wiring (fF)  Row of its own configuration
-===========  ================  ==========  ==============================
-rf_pair      47.86 x 19.70     198.4       gm1 at its bias, at least 30 mS
-bias_ota     21.80 x 38.71     90.6        offset from the tap, at most 5 mV
-===========  ================  ==========  ==============================
+=============  ================  ===========  ===================================
+Leaf           Size or area      Wiring (fF)  Row of its own configuration
+=============  ================  ===========  ===================================
+rf_pair        47.86 x 19.70 um  198.4        gm1 at its bias, at least 30 mS
+bias_ota       21.80 x 38.71 um  90.6         offset from the tap, at most 5 mV
+injector_caps  8591 um2                       divider figure, 8.968 to 9.714 mS
+=============  ================  ===========  ===================================
 
-(``signoff run signoff/rf_pair.toml`` and ``signoff/bias_ota.toml``.) M2's
+(``signoff run signoff/LEAF.toml``.) M2's
 isolated p-well can't share a well with M1, so the two can't be interdigitated
 finger by finger. M1 is split into two rows of 16 fingers, one on each side of
 M2's deep n-well, and M2 has 32 fingers, so the two centroids coincide. Each
@@ -281,6 +282,28 @@ Interstage retuned for the drawn pair
   11.14, 15.67 and 18.37 dB at tt, slow_hot, slow_cold and fast_cold, worst
   S22 -14.5 dB, noise figure 2.84 dB at tt and 4.57 dB at slow_hot, least mu
   1.050, and the gain change at tt 2.19 dB.
+
+injector_caps
+  The 4 x 4 um MIM units sit in a 5 by 4 common-centroid array inside a ring
+  of 22 dummy units, each dummy with both plates on vss. C_A and C_B1 have
+  their centroids at the array's centre, C_B2 0.07 of a row pitch off, and
+  the single C_T unit half a pitch off, since a 5 by 4 array has no centre
+  place. Every unit has its own track, with vss shields between tracks, buses
+  and rows, and C_N's 35 cells sit in four rows inside a p-tap ring below the
+  array. The first drawing had no shields. Its tracks coupled n to din by
+  11.9 fF and tone to m by 7.5 fF, and the divider read 8.516 mS against
+  9.155 mS on the schematic (``injector_ratio`` bench, tt). Tone to m matters
+  most, because it reaches din through C_B2 while the shunt switch holds m,
+  and at 1.5 fF it moved k_db by 0.6 dB. The shields and a metal1 crossing
+  under a vss plate brought it to 0.54 fF. The drawn divider now reads 4.6 to
+  4.9% above the schematic at tt, slow_hot and fast_cold. About 2% of that is
+  Magic counting the junction area of C_N's tied source and drain twice, once
+  per finger and once for the whole diffusion, and the rest is the shield
+  wiring at n and m, both fixed across corners, so K absorbs them. The row of
+  ``signoff/injector_caps.toml`` therefore spans 2% under to 6% over the
+  schematic's figure. The shields also raise din's extracted capacitance to
+  67 fF against 22 fF on the schematic, which lowers both readings by about
+  28% while keeping their ratio.
 
 Guard ring and via rules
   The kit's guard ring with metal1 vias on all four sides drew overlapping
