@@ -9,10 +9,10 @@ vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 100
 
-* normal mode, then reading A without tone, with tone, then reading B
+* normal mode, then reading A without tone, with tone, then reading B, each held 1 us
 vtest test_source 0 pwl(0 0 20n 0 20.2n {vdd})
 rtest test_source test 100
-ven en_source 0 pwl(0 {vdd} 520n {vdd} 520.2n 0)
+ven en_source 0 pwl(0 {vdd} 2.02u {vdd} 2.0202u 0)
 ren en_source en 100
 
 * RF ports, AC-coupled 50 ohm
@@ -25,8 +25,8 @@ rport2 port2_source port2 50
 cport2 port2 rfout 100p
 cpad_rfout rfout 0 150f
 
-* test tone, -10 dBm available, from 270 ns
-vtone tone_source 0 dc 0 sin(0 {tone_amplitude} 2.45g 270n)
+* test tone, -10 dBm available, from 1.02 us
+vtone tone_source 0 dc 0 sin(0 {tone_amplitude} 2.45g 1.02u)
 rtone tone_source tone_series 50
 ctone tone_series tone 100p
 cpad_tone tone 0 150f
@@ -53,7 +53,7 @@ wrdata estimate_port2.txt v(port1) v(port2)
 
 * readings
 save v(test) v(en) v(tone) v(det) v(detref)
-tran 50p 770n 0 10p
+tran 50p 3.02u 0 20p
 linearize v(test) v(en) v(tone) v(det) v(detref)
 wrdata estimate_tran.txt v(test) v(en) v(tone) v(det) v(detref)
 .endc

@@ -16,12 +16,14 @@ xst t sel_a rfout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xht t sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * path B, divider into din
-* same sizes as path A
-xsb m sel_b n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhb m sel_b_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both switches are about 15 ohm, 5% of the 310 ohm of C_B2, because their resistance is in
+* series with C_B2 in one reading or the other and would move the ratio as it drifts with
+* process and temperature.
+xsb m sel_b n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xhb m sel_b_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * DC returns
-* 20 kohm each, far above the 50 ohm tone source and the 65 ohm of C_N
+* 20 kohm each, far above the 50 ohm tone source and the 51 ohm of C_N
 xrtone tone vss vss sky130_fd_pr__res_high_po w=1 l=60
 xrn n vss vss sky130_fd_pr__res_high_po w=1 l=60
 

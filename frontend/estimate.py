@@ -5,6 +5,7 @@ import os
 import numpy as np
 import skrf
 
+from frontend.signals import smooth
 from frontend.spicedata import SpiceDataError, column, main_guard, read_table, report, run_dir
 
 TONE_HZ = 2.45e9
@@ -12,17 +13,19 @@ PORT_OHMS = 50.0
 THRESHOLD_V = 0.9
 TONE_DETECT_V = 0.01
 WINDOW_S = 50e-9
-SHORTEST_READING_S = 2 * WINDOW_S
-DRIFT_FRACTION = 0.01
-DRIFT_FLOOR_V = 50e-6
+HOLD_S = 1e-6
+TOLERANCE = 0.01
+RIPPLE_SPAN_S = 10 / TONE_HZ
 
 # Design constants at tt
-# LAW_EXPONENT is law_exponent from benches/detector_law.sp at tt (reading B at -10.5 and
-# -9.5 dBm, centre reading 12.3 mV). OFFSET_DB is k_db of this bench at tt without mismatch
-# (signoff sim signoff/lna.toml estimate --corner tt --samples 0), which holds the unit
-# counts, C_N, the 25 ohm port, the tone frequency and the tap's loading of RFOUT.
-LAW_EXPONENT = 1.882
-OFFSET_DB = 12.47
+# LAW_EXPONENT is law_exponent of the detector_law bench at tt, the secant between
+# reading B at -11.5 and -8.5 dBm (signoff sim signoff/lna.toml detector_law --corner tt,
+# centre reading 16.0 mV). OFFSET_DB is taken from the seedless run of this bench at tt
+# (signoff sim signoff/lna.toml estimate --corner tt --samples 0), as S21 minus
+# (20 / LAW_EXPONENT) log10(V_A / V_B) with V_A = 21.05 mV and V_B = 16.01 mV. It holds the
+# unit counts, C_N, the 25 ohm port, the tone frequency and the tap's loading of RFOUT.
+LAW_EXPONENT = 1.922
+OFFSET_DB = 12.97
 
 # C_N's oxide thickness spread, which the kit's corners hold fixed
 OXIDE_DB = 0.31
@@ -74,9 +77,13 @@ def _falling(time, signal, threshold, start=0.0):
     return time[np.argmax(crossed)]
 
 
-def settled(time, reading, start, stop, name):
-    """Mean over the last 50 ns of a reading, which must match the 50 ns before it."""
-    if stop - start < SHORTEST_READING_S:
+def settled(time, reading, start, stop, name, band=None, hold=HOLD_S):
+    """Mean over the last 50 ns of a reading, which must match the 50 ns before it.
+
+    The band is 1% of the reading unless given, since the no-tone reading sits
+    near zero and is judged against reading A instead.
+    """
+    if stop - start < hold - WINDOW_S:
         raise SpiceDataError(f"{name} is held {1e9 * (stop - start):.0f} ns, too short to judge")
     last = (time >= stop - WINDOW_S) & (time < stop)
     before = (time >= stop - 2 * WINDOW_S) & (time < stop - WINDOW_S)
@@ -84,13 +91,30 @@ def settled(time, reading, start, stop, name):
         raise SpiceDataError(f"{name} has too few samples in its windows")
     value = reading[last].mean()
     drift = value - reading[before].mean()
-    if abs(drift) > max(DRIFT_FRACTION * abs(value), DRIFT_FLOOR_V):
+    if band is None:
+        band = TOLERANCE * abs(value)
+    if abs(drift) > band:
         raise SpiceDataError(f"{name} still drifts: {drift * 1e3:.3g} mV over 50 ns at {value * 1e3:.4g} mV")
     return value
 
 
-def readings(table):
-    """Offset, reading A and reading B, each V(DET) - V(DETREF) in volts."""
+def settle_time(time, reading, start, stop, final, band):
+    """Time from start until the ripple-averaged reading stays within band of final."""
+    smoothed_time, smoothed = smooth(time, reading, RIPPLE_SPAN_S)
+    keep = (smoothed_time >= start) & (smoothed_time < stop)
+    span_time, span = smoothed_time[keep], smoothed[keep]
+    if len(span) < 2:
+        raise SpiceDataError("a reading's hold holds no samples")
+    outside = np.nonzero(np.abs(span - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] + 1 >= len(span):
+        raise SpiceDataError("a reading leaves its band at the end of its hold")
+    return float(span_time[outside[-1] + 1] - start)
+
+
+def edges(table):
+    """TEST rising, the tone starting and EN falling, with the reading V(DET) - V(DETREF)."""
     time = column(table, "time")
     test = column(table, "v(test)")
     enable = column(table, "v(en)")
@@ -104,18 +128,42 @@ def readings(table):
         raise SpiceDataError("EN is low during the offset reading")
     if np.any(test[time > test_rise] < THRESHOLD_V):
         raise SpiceDataError("TEST falls during the readings")
+    return time, reading, (test_rise, tone_start, enable_fall, time[-1])
 
-    offset = settled(time, reading, test_rise, tone_start, "offset")
+
+def holds(table):
+    """Each reading held to the end of its hold, and the time it took to settle.
+
+    Returns a dict of the offset, reading A and reading B in volts and their
+    settling times in seconds. Readings A and B settle to 1% of their own
+    value, and the no-tone offset to 1% of reading A.
+    """
+    time, reading, (test_rise, tone_start, enable_fall, stop) = edges(table)
     va = settled(time, reading, tone_start, enable_fall, "reading A")
-    vb = settled(time, reading, enable_fall, time[-1], "reading B")
-    return offset, va, vb
+    vb = settled(time, reading, enable_fall, stop, "reading B")
+    offset = settled(time, reading, test_rise, tone_start, "offset", band=TOLERANCE * abs(va))
+    return {
+        "offset": offset,
+        "va": va,
+        "vb": vb,
+        "settle_offset": settle_time(time, reading, test_rise, tone_start, offset, TOLERANCE * abs(va)),
+        "settle_a": settle_time(time, reading, tone_start, enable_fall, va, TOLERANCE * abs(va)),
+        "settle_b": settle_time(time, reading, enable_fall, stop, vb, TOLERANCE * abs(vb)),
+    }
+
+
+def readings(table):
+    """Offset, reading A and reading B, each V(DET) - V(DETREF) in volts."""
+    held = holds(table)
+    return held["offset"], held["va"], held["vb"]
 
 
 def main():
     folder = run_dir()
     port1 = read_table(os.path.join(folder, "estimate_port1.txt"))
     port2 = read_table(os.path.join(folder, "estimate_port2.txt"))
-    offset, va, vb = readings(read_table(os.path.join(folder, "estimate_tran.txt")))
+    held = holds(read_table(os.path.join(folder, "estimate_tran.txt")))
+    offset, va, vb = held["offset"], held["va"], held["vb"]
 
     gain = s21_db(port1, port2)
     estimate = estimate_db(va, vb)
@@ -126,6 +174,9 @@ def main():
     report("estimate_db", estimate)
     report("k_db", gain - estimate_db(va, vb, offset_db=0.0))
     report("error_db", abs(estimate - gain) + OXIDE_DB)
+    for name in ("offset", "a", "b"):
+        report(f"settle_{name}_ns", 1e9 * held[f"settle_{name}"])
+    report("settle_ns", 1e9 * max(held["settle_offset"], held["settle_a"], held["settle_b"]))
 
 
 if __name__ == "__main__":

@@ -23,13 +23,22 @@ def write_ports(folder, gain_db):
         (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def tran_table(offset, va, vb, test_rise=20e-9, tone_start=270e-9, enable_fall=520e-9, stop=770e-9, drift=0.0):
+def tran_table(offset, va, vb, test_rise=20e-9, tone_start=1020e-9, enable_fall=2020e-9, stop=3020e-9, drift=0.0,
+               tau=0.0, tau_b=None, offset_tail=0.0, ripple=0.0):
     time = np.arange(0, stop + STEP / 2, STEP)
     test = np.where(time > test_rise, 1.8, 0.0)
     enable = np.where(time > enable_fall, 0.0, 1.8)
     tone = np.where(time > tone_start, 0.19 * np.sin(2 * np.pi * 2.45e9 * (time - tone_start) + 0.3), 0.0)
     reading = np.select([time <= test_rise, time <= tone_start, time <= enable_fall], [0.0, offset, va], vb)
-    reading = reading + drift * time
+    tau_b = tau if tau_b is None else tau_b
+    for edge, step, constant in ((tone_start, va - offset, tau), (enable_fall, vb - va, tau_b)):
+        if constant > 0:
+            after = time > edge
+            reading[after] -= step * np.exp(-(time[after] - edge) / constant)
+    if offset_tail:
+        after = (time > test_rise) & (time <= tone_start)
+        reading[after] += offset_tail * np.exp(-(time[after] - test_rise) / 30e-9)
+    reading = reading + drift * time + ripple * np.sin(2 * np.pi * 2.45e9 * time)
     detref = np.full_like(time, 0.45)
     return {"time": time, "v(test)": test, "v(en)": enable, "v(tone)": tone,
             "v(det)": detref + reading, "v(detref)": detref}
@@ -78,12 +87,67 @@ def test_drifting_reading_fails():
 
 def test_short_reading_fails():
     with pytest.raises(SpiceDataError, match="too short"):
-        readings(tran_table(0.0, 12e-3, 9e-3, stop=580e-9))
+        readings(tran_table(0.0, 12e-3, 9e-3, stop=2520e-9))
+
+
+def test_short_offset_hold_fails():
+    with pytest.raises(SpiceDataError, match="offset is held"):
+        readings(tran_table(0.0, 12e-3, 9e-3, tone_start=520e-9, enable_fall=1520e-9, stop=2520e-9))
 
 
 def test_enable_before_tone_fails():
     with pytest.raises(SpiceDataError):
-        readings(tran_table(0.0, 12e-3, 9e-3, tone_start=600e-9, enable_fall=520e-9))
+        readings(tran_table(0.0, 12e-3, 9e-3, tone_start=2100e-9, enable_fall=2020e-9))
+
+
+def test_offset_judged_against_reading_a():
+    # a 0.2 mV drift over 50 ns is 20% of a 1 mV offset but 1% of a 20 mV reading A
+    table = tran_table(1e-3, 20e-3, 18e-3, drift=0.0)
+    time = table["time"]
+    hold = (time > 20e-9) & (time <= 1020e-9)
+    table["v(det)"] = table["v(det)"] + np.where(hold, 1.5e3 * np.clip(time - 920e-9, 0, None), 0.0)
+    held = estimate.holds(table)
+    assert held["offset"] == pytest.approx(1e-3 + 1.5e3 * 75e-9, rel=0.02)
+    table["v(det)"] = table["v(det)"] + np.where(hold, 3e3 * np.clip(time - 920e-9, 0, None), 0.0)
+    with pytest.raises(SpiceDataError, match="offset still drifts"):
+        estimate.holds(table)
+
+
+def test_settling_known_answer():
+    # first-order steps: 1% of the final value after tau ln(step / (1% of final))
+    held = estimate.holds(tran_table(0.0, 20e-3, 10e-3, tau=20e-9, ripple=0.5e-3))
+    assert held["va"] == pytest.approx(20e-3, rel=1e-3)
+    assert held["vb"] == pytest.approx(10e-3, rel=1e-3)
+    # ripple averaging over 10 periods delays the crossing by about 2 ns
+    assert 1e9 * held["settle_a"] == pytest.approx(20 * np.log(100), abs=3)
+    assert 1e9 * held["settle_b"] == pytest.approx(20 * np.log(10e-3 / 0.1e-3), abs=3)
+
+
+def test_offset_settling_uses_reading_a_band():
+    # a 2 mV tail settles to 1% of a 20 mV reading A in 30 ns ln 10
+    held = estimate.holds(tran_table(0.0, 20e-3, 15e-3, offset_tail=2e-3))
+    assert 1e9 * held["settle_offset"] == pytest.approx(30 * np.log(10), abs=3)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(40e-9, 10e-9), (10e-9, 40e-9)])
+def test_slowest_settling_either_way(tmp_path, monkeypatch, capsys, tau_a, tau_b):
+    write_ports(tmp_path, 13.0)
+    write_tran(tmp_path, tran_table(0.0, 20e-3, 10e-3, tau=tau_a, tau_b=tau_b))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    estimate.main()
+    values = figures(capsys.readouterr().out)
+    slow = max(values["settle_a_ns"], values["settle_b_ns"], values["settle_offset_ns"])
+    assert values["settle_ns"] == slow
+    assert values["settle_ns"] == pytest.approx(40 * np.log(100), abs=4)
+    assert min(values["settle_a_ns"], values["settle_b_ns"]) < 60
+
+
+def test_reading_outside_band_at_end_fails():
+    table = tran_table(0.0, 20e-3, 10e-3)
+    time = table["time"]
+    table["v(det)"] = table["v(det)"] + np.where((time > 2018e-9) & (time <= 2020e-9), 5e-3, 0.0)
+    with pytest.raises(SpiceDataError, match="end of its hold"):
+        estimate.holds(table)
 
 
 @pytest.mark.parametrize("va, vb", [(12e-3, 9e-3), (9e-3, 12e-3)])
@@ -121,6 +185,6 @@ def test_garbled_input_exits(tmp_path, monkeypatch):
 
 
 def test_settled_window():
-    time = np.arange(0, 300e-9, STEP)
+    time = np.arange(0, 1.1e-6, STEP)
     reading = 0.01 * (1 - np.exp(-time / 10e-9))
-    assert settled(time, reading, 0.0, 300e-9, "reading") == pytest.approx(0.01, rel=1e-6)
+    assert settled(time, reading, 0.0, 1.1e-6, "reading") == pytest.approx(0.01, rel=1e-6)
