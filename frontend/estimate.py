@@ -17,15 +17,16 @@ HOLD_S = 1e-6
 TOLERANCE = 0.01
 RIPPLE_SPAN_S = 10 / TONE_HZ
 
-# Design constants at tt
+# Design constants at tt, from the benches that CI runs there
 # LAW_EXPONENT is law_exponent of the detector_law bench at tt, the secant between
-# reading B at -11.5 and -8.5 dBm (signoff sim signoff/lna.toml detector_law --corner tt,
-# centre reading 16.0 mV). OFFSET_DB is taken from the seedless run of this bench at tt
-# (signoff sim signoff/lna.toml estimate --corner tt --samples 0), as S21 minus
-# (20 / LAW_EXPONENT) log10(V_A / V_B) with V_A = 21.05 mV and V_B = 16.01 mV. It holds the
-# unit counts, C_N, the 25 ohm port, the tone frequency and the tap's loading of RFOUT.
-LAW_EXPONENT = 1.922
-OFFSET_DB = 12.97
+# reading B at -11.5 and -8.5 dBm (centre reading 12.1 mV). OFFSET_DB is the mean k_db
+# of this bench's 8 mismatch seeds at tt, k_db being S21 minus
+# (20 / LAW_EXPONENT) log10(V_A / V_B). It holds the unit counts, C_N, the 25 ohm port,
+# the tone frequency and the tap's loading of RFOUT. Both come from
+# signoff sim signoff/lna.toml detector_law estimate --corner tt --samples 8,
+# the same runs as signoff run makes at tt.
+LAW_EXPONENT = 1.884
+OFFSET_DB = 13.57
 
 # C_N's oxide thickness spread, which the kit's corners hold fixed
 OXIDE_DB = 0.31
