@@ -142,7 +142,33 @@ Gain estimate at slow_hot, first attempt
   the LNA sits 2.2 dB under the 13 dB centre there. Subtracting a no-tone
   reading would bring every slow_hot seed to 0.94 to 0.99 dB, but it would
   make the tester's two readings three, so it was not taken. The row stays in
-  ``signoff/pending`` with this figure.
+  ``signoff/pending``.
+
+Gain estimate at slow_hot, second attempt
+  A current-biased detector was built to hold the readings over corners.
+  Three AC-coupled common-source stages, biased from a constant-gm reference
+  through 20 kohm gate resistors, drove a 20 x 0.5 um follower and replica at
+  40 uA, and the reference divider was made 95% oxide (C_N of 35 cells,
+  7.7 pF, C_T one unit, C_B1 8 and C_B2 7 units). The oxide divider did what
+  it was meant to: the passives' corner moved the estimate by +0.014 dB at tt
+  with the passives low and -0.081 dB with them high. But it bounds reading
+  B's level at DIN to about V(TONE) C_B1 / C_N, 4.5 mV at tt against 13 mV
+  before, so the detector needs far more gain, and that gain still spread
+  with process. The centre reading ran from 4.9 mV at slow_hot to 49.7 mV at
+  fast_cold (detector_law bench), against the plan's 3:1. The offset stayed
+  at -3.0 to +0.2 mV worst of 8 seeds, the slow_hot estimate was 3.19 dB
+  with one seed void (reading A of -0.20 mV), and the readings at slow_cold
+  settled in 274 to 279 ns against the 200 ns limit, a row the first cut
+  met (estimate and function benches, schematic). The unbypassed bias node of
+  the three stages first oscillated near 60 MHz at fast_cold, which a 1.5 pF
+  bypass cured. Because this design missed the estimate by more than the
+  first cut and broke the reading_settle rows, it was not kept. The first-cut
+  detector and divider stay, with one change from this attempt: the path B
+  switches are w=32, so their resistance is about 5% of C_B2's reactance and
+  no longer moves the A/B ratio with process and temperature. In that
+  attempt's divider the switches at w=4 and w=10 had moved the centre gain
+  from 13.08 dB at tt to 12.25 dB at slow_hot, and at w=32 it read 12.97 and
+  13.09 dB (seedless estimate runs, DIN phasors).
 
 Output match
 ------------
@@ -151,16 +177,19 @@ The first cut's output looked into 4.0 + j30.8 ohm at 2.45 GHz, so S22 was
 about -1 dB and S21 peaked near 2.1 GHz. The plan asked for a drain near
 500 ohm, carried mostly by poly, behind a reactive L-match. We built that and
 found that a matched 500 ohm drain gives about 10 dB more S21 than the gain
-budget assumed. The output therefore became a resistive L-pad. A 47 ohm
-res_high_po across a 12 nH load coil sets the drain near 43 ohm, and a 6 ohm
-series res_high_po behind a 9.8 pF DC block brings the port to 50 ohm. The
-coil carries about 2% of the drain conductance, so its Q fall stays out of
-the gain, and no coil sits in the signal path. A 5.3 kohm poly holds RFOUT at
+budget assumed. The output therefore became resistive. The schematic design
+below had a 47 ohm res_high_po across a 12 nH load coil, setting the drain
+near 43 ohm, and a 6 ohm series res_high_po behind a 9.8 pF DC block. Once
+rf_pair was drawn the drain resistor went to 56 ohm and the series resistor
+was dropped (Drawn core, below), so the drain resistor alone now looks back
+close to 50 ohm through the block. The coil carries about 2% of the drain
+conductance, so its Q fall stays out of the gain, and no coil sits in the
+signal path. A 5.3 kohm poly holds RFOUT at
 0 V for the T switch. The interstage coil went from 13.8 to 14.1 nH, which
 puts the gain peak at 2.45 GHz at tt.
 
 ==========================  =====  ========  =========  =========
-Figure (sparams, noise)     tt     slow_hot  slow_cold  fast_cold
+Schematic, 47 + 6 ohm pad   tt     slow_hot  slow_cold  fast_cold
 ==========================  =====  ========  =========  =========
 S21 at 2.45 GHz (dB)        14.92  10.63     15.21      17.87
 Worst S22 (dB)              -16.3  -16.1     -16.1      -14.8
