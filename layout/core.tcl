@@ -481,16 +481,19 @@ proc centroid_plan {cols rows groups} {
 
 proc injector_caps {} {
     set units_a 4
-    set units_t 1
-    set units_b1 8
-    set units_b2 7
-    set cells_n 35
+    set units_t 6
+    set units_b1 12
+    set units_b2 6
+    set cells_n 16
 
     # top plate and bottom plate of each group
     set plates {a {tone a} t {t din} b1 {tone n} b2 {m din}}
     set total [expr {$units_a + $units_t + $units_b1 + $units_b2}]
-    set cols [expr {int(ceil(sqrt($total)))}]
-    set rows [expr {int(ceil(double($total) / $cols))}]
+    # squarest array with no spare place, with rows on the short side because
+    # each row adds a track to every column
+    set rows [expr {int(floor(sqrt($total)))}]
+    while {$total % $rows} { incr rows -1 }
+    set cols [expr {$total / $rows}]
     set plan [centroid_plan $cols $rows [list a $units_a t $units_t b1 $units_b1 b2 $units_b2]]
 
     # Every unit has its own track beside its column, metal4 from the top plate
@@ -636,42 +639,42 @@ proc injector_caps {} {
     # every cell within 15 um of the ring's taps.
     set cell_rows [expr {min(4, $cells_n)}]
     set per_row [expr {int(ceil(double($cells_n) / $cell_rows))}]
-    set cell_x 6.0
-    set cell_y 6.4
+    set cell_x 2.2
+    set cell_y 8.3
     set ring_west [expr {$west - 2.67}]
     set ring_north [expr {$bus(a) - 2.0}]
     set n_x [expr {$ring_west + 1.0}]
-    set first_x [expr {$n_x + 3.725}]
+    set first_x [expr {$n_x + 1.935}]
     set last_x [expr {$first_x + ($per_row - 1) * $cell_x}]
-    set vdd_x [expr {$last_x + 3.725}]
-    set top_y [expr {$ring_north - 4.0}]
+    set vdd_x [expr {$last_x + 1.935}]
+    set top_y [expr {$ring_north - 5.0}]
     set bottom_y [expr {$top_y - ($cell_rows - 1) * $cell_y}]
     set ring_width [expr {$vdd_x + 1.0 - $ring_west}]
-    set ring_height [expr {$top_y - $bottom_y + 8.0}]
+    set ring_height [expr {$top_y - $bottom_y + 10.0}]
     ring [expr {$ring_west + $ring_width / 2.0}] [expr {$ring_north - $ring_height / 2.0}] $ring_width $ring_height
 
     for {set k 0} {$k < $cells_n} {incr k} {
         set x [expr {$first_x + ($k % $per_row) * $cell_x}]
         set y [expr {$top_y - ($k / $per_row) * $cell_y}]
-        device shunt_$k sky130_fd_pr__nfet_01v8 $x $y w 5 l 1 nf 4 guard 0
+        device shunt_$k sky130_fd_pr__nfet_01v8 $x $y w 6.9 l 1 nf 1 guard 0
     }
     for {set row 0} {$row < $cell_rows} {incr row} {
         set y [expr {$top_y - $row * $cell_y}]
         set in_row [expr {min($per_row, $cells_n - $row * $per_row)}]
         set x [expr {$first_x + ($in_row - 1) * $cell_x}]
-        rect m1 [expr {$n_x - 0.2}] [expr {$y - 0.3}] [expr {$x + 2.695}] [expr {$y + 0.3}]
+        rect m1 [expr {$n_x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.76}] [expr {$y + 0.3}]
         rect via1 [expr {$n_x - 0.13}] [expr {$y - 0.13}] [expr {$n_x + 0.13}] [expr {$y + 0.13}]
         foreach side {-1 1} {
-            set y1 [expr {$y + $side * 2.66}]
-            set y2 [expr {$y + $side * 2.89}]
-            rect m1 [expr {$first_x - 2.4}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2)}]
-            set y1 [expr {$y + $side * 2.645}]
-            set y2 [expr {$y + $side * 2.905}]
+            set y1 [expr {$y + $side * 3.61}]
+            set y2 [expr {$y + $side * 3.84}]
+            rect m1 [expr {$first_x - 0.48}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2)}]
+            set y1 [expr {$y + $side * 3.595}]
+            set y2 [expr {$y + $side * 3.855}]
             rect m1 [expr {$vdd_x - 0.2}] [expr {min($y1, $y2) - 0.03}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2) + 0.03}]
             rect via1 [expr {$vdd_x - 0.13}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.13}] [expr {max($y1, $y2)}]
         }
     }
-    pin vdd m2 [expr {$vdd_x - 0.2}] [expr {$bottom_y - 3.1}] [expr {$vdd_x + 0.2}] [expr {$top_y + 3.1}]
+    pin vdd m2 [expr {$vdd_x - 0.2}] [expr {$bottom_y - 4.05}] [expr {$vdd_x + 0.2}] [expr {$top_y + 4.05}]
 
     # n up to its bus
     rect m2 [expr {$n_x - 0.2}] [expr {$bottom_y - 0.3}] [expr {$n_x + 0.2}] [expr {$bus(n) + 0.3}]
