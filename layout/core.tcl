@@ -634,10 +634,10 @@ proc injector_caps {} {
         }
     }
 
-    # C_N block under the bottom buses, cells in rows with gate bars above and
-    # below and a source-drain bar across the middle. Four rows at most keep
-    # every cell within 15 um of the ring's taps.
-    set cell_rows [expr {min(4, $cells_n)}]
+    # C_N block under the bottom buses, cells in rows of up to 16 with gate bars
+    # above and below and a source-drain bar across the middle. A single row
+    # keeps the leaf short and every cell within 5 um of the ring's taps.
+    set cell_rows [expr {int(ceil($cells_n / 16.0))}]
     set per_row [expr {int(ceil(double($cells_n) / $cell_rows))}]
     set cell_x 2.2
     set cell_y 8.3
