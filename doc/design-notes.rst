@@ -276,7 +276,7 @@ Leaf           Size or area      Wiring (fF)  Row of its own configuration
 =============  ================  ===========  ===================================
 rf_pair        47.86 x 19.70 um  198.4        gm1 at its bias, at least 30 mS
 bias_ota       21.80 x 38.71 um  90.6         offset from the tap, at most 5 mV
-injector_caps  8591 um2                       divider figure, 8.968 to 9.714 mS
+injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
 =============  ================  ===========  ===================================
 
 (``signoff run signoff/LEAF.toml``.) M2's
@@ -313,26 +313,26 @@ Interstage retuned for the drawn pair
   1.050, and the gain change at tt 2.19 dB.
 
 injector_caps
-  The 4 x 4 um MIM units sit in a 5 by 4 common-centroid array inside a ring
-  of 22 dummy units, each dummy with both plates on vss. C_A and C_B1 have
-  their centroids at the array's centre, C_B2 0.07 of a row pitch off, and
-  the single C_T unit half a pitch off, since a 5 by 4 array has no centre
-  place. Every unit has its own track, with vss shields between tracks, buses
-  and rows, and C_N's 35 cells sit in four rows inside a p-tap ring below the
-  array. The first drawing had no shields. Its tracks coupled n to din by
-  11.9 fF and tone to m by 7.5 fF, and the divider read 8.516 mS against
-  9.155 mS on the schematic (``injector_ratio`` bench, tt). Tone to m matters
-  most, because it reaches din through C_B2 while the shunt switch holds m,
-  and at 1.5 fF it moved k_db by 0.6 dB. The shields and a metal1 crossing
-  under a vss plate brought it to 0.54 fF. The drawn divider now reads 4.6 to
-  4.9% above the schematic at tt, slow_hot and fast_cold. About 2% of that is
-  Magic counting the junction area of C_N's tied source and drain twice, once
-  per finger and once for the whole diffusion, and the rest is the shield
-  wiring at n and m, both fixed across corners, so K absorbs them. The row of
-  ``signoff/injector_caps.toml`` therefore spans 2% under to 6% over the
-  schematic's figure. The shields also raise din's extracted capacitance to
-  67 fF against 22 fF on the schematic, which lowers both readings by about
-  28% while keeping their ratio.
+  The 28 MIM units of 4 x 4 um sit in a 7 by 4 common-centroid array inside
+  a ring of 26 dummy units, each dummy with both plates on vss, and every
+  group's centroid is at the array's centre. Every unit has its own track,
+  with vss shields between tracks, buses and rows, and C_N's 16 cells sit in
+  one row inside a p-tap ring below the array. A first drawing, made for the
+  divider of the second estimate attempt, had no shields. Its tracks coupled
+  n to din by 11.9 fF and tone to m by 7.5 fF, and the divider read 7% low.
+  Tone to m matters most, because it reaches din through C_B2 while the shunt
+  switch holds m, and at 1.5 fF it moved k_db by 0.6 dB. The shields and a
+  metal1 crossing under a vss plate brought it to 0.54 fF. The drawn divider
+  now reads 12.6 to 14.0% above the schematic at tt, slow_hot and fast_cold
+  (``injector_ratio`` bench). About 210 fF of shield wiring at n and m makes
+  10.4 to 11.5% of that, and Magic counting the junction area of C_N's tied
+  source and drain twice, once per finger and once for the whole diffusion,
+  makes 3.7 to 6.0%. Both move by only 1.4% between corners, so K absorbs
+  them, and the row of ``signoff/injector_caps.toml`` spans 2% under the
+  lowest schematic figure to 16% over the highest. The shields also load din
+  with 97 fF, which lowers reading A from 18.0 to 11.6 mV and reading B from
+  12.1 to 7.5 mV at tt (seedless estimate runs). Wider track and bus pitches
+  saved only 3 to 5 fF and were not kept.
 
 Guard ring and via rules
   The kit's guard ring with metal1 vias on all four sides drew overlapping
