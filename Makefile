@@ -68,7 +68,7 @@ crossings: $(CROSSINGS:%=crossing-%)
 
 $(CROSSINGS:%=crossing-%): crossing-%: venv layout
 	@mkdir -p build
-	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 8 -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
 
 # datasheet plots, from the tempco and function records of the last whole run
 plots: venv
