@@ -8,7 +8,7 @@ BENCHES := sparams noise tempco supply function estimate linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := rf_pair bias_ota injector_caps
+LEAVES := rf_pair bias_ota injector_caps envelope_detector
 PYTHON_EXE ?= python3
 
 # crossings, run outside CI

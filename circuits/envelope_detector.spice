@@ -23,15 +23,23 @@ xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The sinks take their gate from this local diode and never from vdb. Their gate charge
 * would otherwise kick vdb at every enable, and vdb recovers too slowly through its ladder.
 * 170 kohm sets about 5 uA
-xrsink supply sinkbias vss sky130_fd_pr__res_high_po w=0.5 l=260
+* Drawn as four equal segments in series, since one 260 um bar is too long for the leaf.
+xrsink1 supply sink_a vss sky130_fd_pr__res_high_po w=0.5 l=65
+xrsink2 sink_a sink_b vss sky130_fd_pr__res_high_po w=0.5 l=65
+xrsink3 sink_b sink_c vss sky130_fd_pr__res_high_po w=0.5 l=65
+xrsink4 sink_c sinkbias vss sky130_fd_pr__res_high_po w=0.5 l=65
 * same size as the sinks
 xmsinkdiode sinkbias sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * detector follower
 * wide and short for weak inversion with little gate load on the preamp, 10 um2 for offset
-xmfollow vdd pout sense vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two halves of w=10, placed common-centroid with the replica's halves.
+xmfollow1 vdd pout sense vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfollow2 vdd pout sense vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long and in strong inversion, so its mismatch reaches the reading divided down
-xmsink sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two halves of w=1, placed common-centroid with the replica's halves.
+xmsink1 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink2 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold cap, 0.47 pF, a 140 ohm RF ground at the follower source
 xhold sense vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * 5 kohm into the 1 pF pin load keeps the 2.45 GHz ripple under 1% of a reading
@@ -42,13 +50,11 @@ xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
 xrfilter pout filtered vss sky130_fd_pr__res_high_po w=1 l=60
 xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * copies of the follower side, device for device
-xmreplica vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmsinkref senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreplica1 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica2 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsinkref1 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsinkref2 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdref senseref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xroutref senseref detref vss sky130_fd_pr__res_high_po w=1 l=15
-
-* wire loads
-cwire_din din vss 10f
-cwire_pout pout vss 5f
 
 .ends envelope_detector

@@ -690,10 +690,237 @@ proc injector_caps {} {
     rect via2 [expr {$ring_west - 0.14}] [expr {$y - 0.4}] [expr {$ring_west + 0.14}] [expr {$y + 0.4}]
     rect via1 [expr {$ring_west - 0.13}] [expr {$y - 0.4}] [expr {$ring_west + 0.13}] [expr {$y + 0.4}]
 }
+# via stack at (x, y) from metal "from" up to metal "to", with a pad on each
+proc stack {x y from to} {
+    set pads {0 0.2 0.25 0.25 0.3}
+    set cuts {0 0 0.13 0.14 0.16}
+    for {set level $from} {$level <= $to} {incr level} {
+        set half [lindex $pads $level]
+        rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$level < $to} {
+            set half [lindex $cuts [expr {$level + 1}]]
+            set cut [lindex {- via1 via2 via3} $level]
+            rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+}
+
+# Resistor from the kit's generator at its schematic width, centred at (x, y).
+# The generators hold each width to its own fixed value, so the width limits
+# are opened to the width asked for.
+proc resistor {name x y w l nx} {
+    set model sky130_fd_pr__res_high_po_0p35
+    if {$w >= 0.69} { set model sky130_fd_pr__res_high_po_0p69 }
+    device $name $model $x $y w $w l $l nx $nx wmin 0.35 wmax $w guard 1 viagl 100 viagr 100
+}
+
+# centre of a resistor's end pad, segment k of nx, end -1 (bottom) or 1 (top)
+proc res_end {x y w l nx k end} {
+    set pitch [expr {$w + 0.48}]
+    set height [expr {$l + 5.71}]
+    return [list [expr {$x + ($k - ($nx - 1) / 2.0) * $pitch}] [expr {$y + $end * ($height / 2.0 - 1.8575)}]]
+}
+
+proc envelope_detector {} {
+    set nf8 sky130_fd_pr__nfet_01v8
+    set pf8 sky130_fd_pr__pfet_01v8
+
+    # follower and replica halves, A B B A
+    set halves {}
+    foreach x {-3.9 -1.3 1.3 3.9} name {follow1 replica1 replica2 follow2} {
+        lappend halves [mos $name $nf8 $x 0 10 0.5 1]
+    }
+    foreach dev $halves {
+        tap $dev 0 -4.3 -0.7
+        tap $dev 1 0.7 4.3
+        set x [sx $dev 1]
+        via2_at [expr {$x - 0.14}] 0.8 [expr {$x + 0.14}] 4.2
+        rect m3 [expr {$x - 0.2}] 0.77 [expr {$x + 0.2}] 8.3
+        set x [sx $dev 0]
+        via2_at [expr {$x - 0.14}] -4.2 [expr {$x + 0.14}] -0.8
+    }
+    foreach dev [list [lindex $halves 0] [lindex $halves 3]] {
+        gate $dev 1 0 0
+        set x [sx $dev 0]
+        rect m3 [expr {$x - 0.2}] -7.0 [expr {$x + 0.2}] -0.77
+        stack $x -7.0 3 4
+    }
+    foreach dev [list [lindex $halves 1] [lindex $halves 2]] {
+        gate $dev -1 0 0
+        set x [sx $dev 0]
+        rect m3 [expr {$x - 0.2}] -8.5 [expr {$x + 0.2}] -0.77
+    }
+    pin vdd m3 -16.6 7.7 4.5 8.3
+    rect m2 -14.2 5.14 29.4 5.44
+    rect m2 -1.53 -5.44 26.2 -5.14
+
+    # sense on metal4 and senseref on metal3 under the row
+    rect m4 -10.9 -7.3 20.3 -6.7
+    rect m3 -11.85 -8.5 23.25 -7.9
+
+    # sinks, A B over B A, with the reference diode below
+    set rows {-11.5 -14.7}
+    set sinks {}
+    foreach y $rows names {{sink1 sinkref1} {sinkref2 sink2}} {
+        foreach x {-5.1 5.1} name $names {
+            lappend sinks [mos $name $nf8 $x $y 1 8 1]
+        }
+    }
+    set diode [mos sinkdiode $nf8 0 -17.9 2 8 1]
+    foreach dev [concat $sinks [list $diode]] {
+        lassign [gate $dev 1 0 0] x1 y1 x2 y2
+        rect m2 -12.7 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+    }
+    rect m2 -12.7 -17.26 -12.3 -7.56
+
+    # sink drains out to their columns, sources to the ring
+    foreach dev $sinks column {-10.6 10.6 -11.6 11.6} {
+        set y [dict get $dev y]
+        set outer [expr {$column < 0 ? 0 : 1}]
+        set inner [expr {1 - $outer}]
+        tap $dev $outer [expr {$y - 0.35}] [expr {$y + 0.35}]
+        set x [sx $dev $outer]
+        rect m2 [expr {min($x, $column)}] [expr {$y - 0.25}] [expr {max($x, $column)}] [expr {$y + 0.25}]
+        set x [sx $dev $inner]
+        set ring [expr {[dict get $dev x] + ($inner ? 1 : -1) * [dict get $dev ring_x]}]
+        rect m1 [expr {min($x, $ring) - 0.115}] [expr {$y - 0.2}] [expr {max($x, $ring) + 0.115}] [expr {$y + 0.2}]
+    }
+    stack -10.6 -11.5 2 4
+    rect m4 -10.8 -22.0 -10.4 -7.0
+    stack 11.6 -14.7 2 4
+    rect m4 11.4 -14.7 11.8 -7.0
+    stack -11.6 -14.7 2 3
+    rect m3 -11.8 -14.7 -11.4 -8.2
+    stack 10.6 -11.5 2 4
+    rect m3 10.4 -11.5 10.8 -8.2
+    rect m4 10.4 -22.0 10.8 -11.5
+    tap $diode 0 -18.25 -17.55
+    set x [sx $diode 0]
+    rect m2 [expr {$x - 0.13}] -18.3 [expr {$x + 0.13}] -16.5
+    set x [sx $diode 1]
+    rect m1 [expr {$x - 0.115}] -18.1 [expr {[dict get $diode x] + [dict get $diode ring_x] + 0.115}] -17.7
+
+    # hold caps, top plates on metal4 from above
+    device hold sky130_fd_pr__cap_mim_m3_1 -9 -29 w 15 l 15
+    device holdref sky130_fd_pr__cap_mim_m3_1 9 -29 w 15 l 15
+
+    # vss rail over the caps, joined to the sink and preamp rings
+    pin vss m2 -18.3 -20.2 10.2 -19.7
+    foreach x {-5 5} {
+        rect m3 [expr {$x - 0.25}] -21.5 [expr {$x + 0.25}] -19.7
+        rect via2 [expr {$x - 0.14}] -20.09 [expr {$x + 0.14}] -19.81
+    }
+    foreach x {-9.815 9.815 -4.715 -17.99} top {-10.3 -10.3 -16.7 -5.7} {
+        rect m1 [expr {$x - 0.115}] -20.2 [expr {$x + 0.115}] $top
+        rect m1 [expr {$x - 0.16}] -20.2 [expr {$x + 0.16}] -19.7
+        rect via1 [expr {$x - 0.13}] -20.08 [expr {$x + 0.13}] -19.82
+    }
+
+    # output resistors
+    resistor rout 20 -18 1 15 1
+    resistor routref 23 -18 1 15 1
+    stack 20 -9.5 1 4
+    rect m4 19.8 -9.5 20.2 -7.0
+    stack 23 -9.5 1 3
+    rect m3 22.8 -9.5 23.2 -8.2
+    pin det m1 19.55 -27.5 20.45 -25.5
+    pin detref m1 22.55 -27.5 23.45 -25.5
+
+    # replica filter
+    resistor rfilter 29 -25.7 1 60 1
+    rect m2 28.6 4.9 29.4 5.7
+    rect via1 28.87 5.17 29.13 5.43
+    stack 29 -56.7 1 3
+    rect m3 25.8 -56.95 29.2 -56.45
+    stack 26 -56.7 3 4
+    via2_at 25.86 -5.43 26.14 -5.15
+    rect m3 25.8 -56.7 26.2 -5.4
+    device cfilter sky130_fd_pr__cap_mim_m3_1 24 -62 w 5 l 5
+    rect m4 25.0 -60.0 26.3 -56.4
+    rect m3 17.0 -60.0 21.0 -36.5
+
+    # preamp, sources on metal2 below the middle and drains above
+    set pre [mos pre $nf8 -20 0 10 0.15 6]
+    dict set pre pitch 0.48
+    dict set pre lift 0.16
+    dict set pre ring_x 2.01
+    foreach k {0 2 4 6} { tap $pre $k -4.3 -0.7 }
+    foreach k {1 3 5} { tap $pre $k 0.7 4.3 }
+    rect m2 -22.14 -4.35 -17.86 -0.65
+    rect m2 [expr {[sx $pre 1] - 0.13}] 0.65 [expr {[sx $pre 5] + 0.13}] 4.35
+    foreach side {-1 1} { ring_tap $pre $side -4.3 -0.7 }
+    lassign [gate $pre -1 0 4] x1 y1 x2 y2
+    rect m2 -23.0 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+    lassign [gate $pre 1 1 5] x1 y1 x2 y2
+    rect m2 -23.0 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+    pin din m2 -23.0 -5.44 -22.6 5.44
+    rect m2 [sx $pre 5] 2.0 -13.8 3.0
+
+    # preamp load and pout up to the follower gates
+    resistor rload -14 7.5 2 8 1
+    rect via1 -14.13 2.37 -13.87 2.63
+    rect m2 -14.2 2.0 -13.8 5.44
+    rect via1 -14.13 12.37 -13.87 12.63
+    rect m2 -14.2 12.3 -13.8 19.8
+
+    # enable header
+    set head [mos head $pf8 -20 19 20 0.15 1]
+    tap $head 0 9.5 17.5
+    tap $head 1 20.5 28.5
+    foreach side {-1 1} { ring_tap $head $side 9.5 17.5 }
+    rect m2 -20.92 9.45 -19.08 17.55
+    rect m2 -20.92 9.5 -16.2 10.5
+    stack -16.4 10.0 2 3
+    rect m3 -16.6 7.7 -16.2 10.0
+    pad_fill $head 1
+    set x [sx $head 1]
+    rect m2 [expr {$x - 0.13}] 19.2 [expr {$x + 0.13}] 20.55
+    rect m2 -34.73 19.2 -13.8 19.8
+    lassign [gate $head -1 0 0] x1 y1 x2 y2
+    pin en_b m2 -31.45 [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
+
+    # enable charge return into din
+    device comp sky130_fd_pr__cap_mim_m3_1 -27 10 w 2 l 2
+    stack -31.2 [expr {($y1 + $y2) / 2.0}] 2 4
+    rect m4 -31.5 [expr {$y2 - 0.3}] -27.5 9.9
+    rect m3 -27.2 0.7 -26.8 9.0
+    rect m2 -31.2 0.7 -22.6 1.3
+    stack -27 1.0 2 3
+
+    # din bias from vdb
+    resistor rbias -31 -30 1 60 1
+    rect via1 -31.13 0.87 -30.87 1.13
+    pin vdb m1 -31.45 -62.0 -30.55 -60.0
+
+    # sink reference, four segments with both ends at the top
+    set sink_x -36
+    set sink_y [expr {19.5 + 1.8575 - 70.71 / 2.0}]
+    resistor rsink $sink_x $sink_y 0.5 65 4
+    foreach {k end} {0 -1 1 -1 1 1 2 1 2 -1 3 -1} {
+        lassign [res_end $sink_x $sink_y 0.5 65 4 $k $end] x y
+        set pad($k,$end) [list $x $y]
+    }
+    foreach {a b end} {0 1 -1 1 2 1 2 3 -1} {
+        lassign $pad($a,$end) x1 y
+        lassign $pad($b,$end) x2 y
+        rect m1 [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] [expr {$y + 1.0}]
+    }
+    lassign [res_end $sink_x $sink_y 0.5 65 4 3 1] x y
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    lassign [res_end $sink_x $sink_y 0.5 65 4 0 1] x y
+    stack $x $y 1 3
+    rect m3 [expr {$x - 0.2}] -7.86 [expr {$x + 0.2}] $y
+    stack $x -7.86 2 3
+    rect m2 $x -8.06 -12.3 -7.66
+
+    # en is a port of the leaf that nothing inside uses
+    pin en m2 -24.0 13.0 -23.4 13.6
+}
+
 # Leaves, each written to build/layout/LEAF.gds
 # A new leaf is a proc of its own name above, drawn with the same helpers, and
 # an entry here and in LEAVES of the Makefile.
-foreach leaf {rf_pair bias_ota injector_caps} {
+foreach leaf {rf_pair bias_ota injector_caps envelope_detector} {
     cellname create $leaf
     load $leaf
     $leaf
