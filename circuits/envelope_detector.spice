@@ -47,7 +47,9 @@ xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
 
 * replica
 * 20 kohm and 60 fF pass the preamp's DC and take the tone down about 28 dB
-xrfilter pout filtered vss sky130_fd_pr__res_high_po w=1 l=60
+* Drawn as two equal segments folded beside the follower row, which keeps pout's wiring short.
+xrfilter1 pout filter_mid vss sky130_fd_pr__res_high_po w=1 l=30
+xrfilter2 filter_mid filtered vss sky130_fd_pr__res_high_po w=1 l=30
 xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * copies of the follower side, device for device
 xmreplica1 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

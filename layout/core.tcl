@@ -751,8 +751,8 @@ proc envelope_detector {} {
         rect m3 [expr {$x - 0.2}] -8.5 [expr {$x + 0.2}] -0.77
     }
     pin vdd m3 -16.6 7.7 4.5 8.3
-    rect m2 -14.2 5.14 29.4 5.44
-    rect m2 -1.53 -5.44 26.2 -5.14
+    rect m2 -14.2 5.14 6.96 5.44
+    rect m2 -1.53 -5.44 8.5 -5.14
 
     # sense on metal4 and senseref on metal3 under the row
     rect m4 -10.9 -7.3 20.3 -6.7
@@ -805,7 +805,7 @@ proc envelope_detector {} {
     device holdref sky130_fd_pr__cap_mim_m3_1 9 -29 w 15 l 15
 
     # vss rail over the caps, joined to the sink and preamp rings
-    pin vss m2 -18.3 -20.2 10.2 -19.7
+    pin vss m2 -18.3 -20.2 15.2 -19.7
     foreach x {-5 5} {
         rect m3 [expr {$x - 0.25}] -21.5 [expr {$x + 0.25}] -19.7
         rect via2 [expr {$x - 0.14}] -20.09 [expr {$x + 0.14}] -19.81
@@ -826,18 +826,25 @@ proc envelope_detector {} {
     pin det m1 19.55 -27.5 20.45 -25.5
     pin detref m1 22.55 -27.5 23.45 -25.5
 
-    # replica filter
-    resistor rfilter 29 -25.7 1 60 1
-    rect m2 28.6 4.9 29.4 5.7
-    rect via1 28.87 5.17 29.13 5.43
-    stack 29 -56.7 1 3
-    rect m3 25.8 -56.95 29.2 -56.45
-    stack 26 -56.7 3 4
-    via2_at 25.86 -5.43 26.14 -5.15
-    rect m3 25.8 -56.7 26.2 -5.4
-    device cfilter sky130_fd_pr__cap_mim_m3_1 24 -62 w 5 l 5
-    rect m4 25.0 -60.0 26.3 -56.4
-    rect m3 17.0 -60.0 21.0 -36.5
+    # Replica filter beside the row, in two segments with both ends at the
+    # bottom. Each um of pout wiring loads the preamp at 2.45 GHz, and a
+    # 43 um bus out to a single 60 um bar cost 29% of the reading.
+    set filter_y [expr {6.5 - 1.8575 + 35.71 / 2.0}]
+    resistor rfilter 7.5 $filter_y 1 30 2
+    lassign [res_end 7.5 $filter_y 1 30 2 0 1] x1 y
+    lassign [res_end 7.5 $filter_y 1 30 2 1 1] x2 y
+    rect m1 [expr {$x1 - 0.45}] [expr {$y - 1.0}] [expr {$x2 + 0.45}] [expr {$y + 1.0}]
+    rect m2 6.56 5.14 6.96 6.8
+    rect via1 6.63 6.37 6.89 6.63
+    stack 8.24 6.5 1 3
+    rect m3 8.04 -5.4 8.44 6.5
+    via2_at 8.1 -5.43 8.38 -5.15
+    device cfilter sky130_fd_pr__cap_mim_m3_1 14 2 w 5 l 5
+    stack 8.24 2.0 3 4
+    rect m4 8.0 1.7 11.3 2.3
+    rect m3 14.7 -1.7 15.3 -0.5
+    via2_at 14.86 -1.55 15.14 -1.05
+    rect m2 14.8 -20.2 15.2 -1.0
 
     # preamp, sources on metal2 below the middle and drains above
     set pre [mos pre $nf8 -20 0 10 0.15 6]
