@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["rf_pair", "bias_ota", "injector_caps"]
+LEAVES = ["rf_pair", "bias_ota", "injector_caps", "envelope_detector"]
 GAP_UM = 6.0
 WIDTH_PX, HEIGHT_PX = 1400, 560
 
