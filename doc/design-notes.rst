@@ -277,6 +277,7 @@ Leaf           Size or area      Wiring (fF)  Row of its own configuration
 rf_pair        47.86 x 19.70 um  198.4        gm1 at its bias, at least 30 mS
 bias_ota       21.80 x 38.71 um  90.6         offset from the tap, at most 5 mV
 injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
+envelope_det.  6519 um2                       centre reading, at least 5 mV
 =============  ================  ===========  ===================================
 
 (``signoff run signoff/LEAF.toml``.) M2's
@@ -333,6 +334,29 @@ injector_caps
   with 97 fF, which lowers reading A from 18.0 to 11.6 mV and reading B from
   12.1 to 7.5 mV at tt (seedless estimate runs). Wider track and bus pitches
   saved only 3 to 5 fF and were not kept.
+
+envelope_detector
+  The follower and replica are each drawn as two halves of w=10 in one row,
+  A B B A, and their sinks as halves in a 2 by 2 block, A B over B A, with
+  the reference diode below. The 260 um sink resistor is four equal 65 um
+  segments and the replica's 60 um filter resistor two 30 um segments, folded
+  beside the follower row to keep the preamp output short. The kit's
+  res_high_po generator draws only its fixed widths (0.35 to 5.73 um), so the
+  0.5, 1 and 2 um resistors are drawn by opening the generator's width
+  limits. Both DRC decks and the extraction accept them, but the model is
+  characterised at the fixed widths, which is a risk we carry. The drawn leaf
+  reads 9.90 mV at tt against 13.59 mV on the schematic, and 7.00 against
+  9.84 mV at slow_hot (``detector_reading`` bench of
+  ``signoff/envelope_detector.toml``). Adding the leaf's extracted capacitance
+  to the schematic gave the same loss, so it is almost all the 16.7 fF on the
+  preamp output, mostly between its own 10 um drain stripes. Folding the
+  filter resistor cut the follower gate bus from 43 to 21 um. The function
+  bench at slow_cold then settles in 188.9 ns (165.5 ns on the schematic),
+  which leaves 11 ns of margin. The leaf's row asks for at least 5 mV at the
+  centre level, which the estimate's budget allows with 1 mV of offset. A via
+  stack helper that drew a zero-area metal1 pad left both output resistors
+  open at first (LVS found 17 nets against 14), and a metal2 run 0.26 um from
+  the preamp's wide source plate broke met2.3b.
 
 Guard ring and via rules
   The kit's guard ring with metal1 vias on all four sides drew overlapping
