@@ -67,10 +67,13 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B), wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 12.47 dB and p = 1.882.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.57 dB and p = 1.884.
 
-K and p are design constants taken at tt (see `frontend/estimate.py` for the
-runs that set them), so the tester never needs to know the corner.
+K and p are design constants taken at tt from the detector_law bench and the
+8 seeds of the estimate bench, the runs that `signoff run` makes there (see
+`frontend/estimate.py`), so the tester never needs to know the corner. They
+were taken before injector_caps and envelope_detector were drawn and must be
+taken again on the extracted leaves.
 
 ## Set-up
 
@@ -122,6 +125,8 @@ entered from off waits only for the core and the detector.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, `front_end.spice` at the top |
+| `layout/` | `core.tcl`, the Magic script that draws the four core leaves into `build/layout`, and the picture script |
+| `crossings/` | the configuration of the crossings that CI never runs |
 | `rtl/` | `test_control.sv`, the mode decoder |
 | `benches/` | ngspice decks, one per bench of `signoff/lna.toml` |
 | `frontend/` | Python measurements that the benches call |
