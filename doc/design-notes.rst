@@ -372,6 +372,18 @@ Missing join on the OTA's inn gates
   joins both halves of the inn bus was missing and one group of inn fingers
   had a floating gate. The inn pin strip now spans both halves.
 
+Reading settling on the extracted core, open
+  The clean-clone run of ``signoff run signoff/lna.toml`` on the four
+  extracted leaves misses three rows that the first cut met: reading_settle
+  at slow_hot (237.1 ns), settle_from_off_a at slow_hot (237.1 ns) and
+  settle_from_off_b at slow_cold (201.5 ns), all against 200 ns. With the
+  detector on its schematic and the other three leaves extracted, the
+  function bench still reads 205.1 ns at slow_hot (``--out
+  build/signoff/f1``), so the matched output, the wider path B switches and
+  the drawn divider's 97 fF on din share the cause with the drawn detector's
+  16.7 fF on its preamp output. The cause has not been separated further and
+  no fix is in yet, so CI fails on these rows.
+
 Crossings outside CI
 --------------------
 
