@@ -296,7 +296,7 @@ Drain coupled to gate in rf_pair
   its gate cost 0.9 dB. It came from a metal2 gate strip beside the drain
   plate. The top gate bus now reaches metal2 only at the row end and the drain
   plates were lowered clear of it, which cut that capacitance to 4.7 fF.
-  Moving M1's drain off metal4 and shortening d2's lead then brought S21 to
+  Moving M1's drain off metal4 and shortening d2's strap then brought S21 to
   12.77 dB at tt. The rest is about 0.76 fF between neighbouring 5 um stripes
   inside the generator's device, some 24 fF a device, which rerouting can't
   remove.
@@ -354,7 +354,7 @@ envelope_detector
   bench at slow_cold then settles in 188.9 ns (165.5 ns on the schematic),
   which leaves 11 ns of margin. The leaf's row asks for at least 5 mV at the
   centre level, which the estimate's budget allows with 1 mV of offset. A via
-  stack helper that drew a zero-area metal1 pad left both output resistors
+  stack procedure that drew a zero-area metal1 pad left both output resistors
   open at first (LVS found 17 nets against 14), and a metal2 run 0.26 um from
   the preamp's wide source plate broke met2.3b.
 

@@ -24,7 +24,8 @@ RIPPLE_SPAN_S = 10 / TONE_HZ
 # (20 / LAW_EXPONENT) log10(V_A / V_B). It holds the unit counts, C_N, the 25 ohm port,
 # the tone frequency and the tap's loading of RFOUT. Both come from
 # signoff sim signoff/lna.toml detector_law estimate --corner tt --samples 8,
-# the same runs as signoff run makes at tt.
+# the same runs as signoff run makes at tt, made while injector_caps and
+# envelope_detector were still schematics.
 LAW_EXPONENT = 1.884
 OFFSET_DB = 13.57
 

@@ -26,9 +26,13 @@ TEST, EN --> [ test_control ] --> core, detector and path enables
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes
-from one whole run, `signoff run signoff/lna.toml -j 8`, made on 2026-12-23 on
-the circuits of the commit that added this table. The estimate rows are the
+Every figure below is from the first cut's schematic and comes from one whole
+run, `signoff run signoff/lna.toml -j 8`, made on 2026-12-23 on the circuits
+of commit f3099d4. The circuits have changed since (matched output, drawn and
+extracted core leaves), and no whole run of the current circuits has passed
+yet. The figures of the current circuits are in doc/design-notes.rst, each
+with the run that made it, and the rows that now miss are in
+`signoff/pending`. The estimate rows are the
 worst of 8 fixed mismatch seeds at each corner.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
@@ -99,8 +103,7 @@ only after `source .venv/bin/activate`.
 
 `make crossings` runs sparams, noise, stability, function and estimate (8
 seeds) at the crossings of `crossings/crossings.toml`, a configuration outside
-`signoff/` that CI never runs, and writes `doc/crossings.rst`. It takes about
-20 minutes on 8 cores with `make -j4 crossings`.
+`signoff/` that CI never runs, and writes `doc/crossings.rst`.
 
 `make test` is the test command that CI runs: the pytest suite, then
 `signoff run` on each configuration in `signoff/`. `signoff` is the project's
