@@ -16,8 +16,9 @@ xmhead supply en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 * enable charge compensation
 * At enable, pout rises by about 1 V and the preamp's gate-drain overlap pushes charge into din,
 * which it can only return through vdb. vdb recovers through its ladder in over 100 ns, so the
-* 9 fF from en_b takes that charge back at the same edge, to within a third at every corner.
-xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 11 fF from en_b takes that charge back at the same edge. At 9 fF the extracted detector left
+* +0.6 mV on vdb at slow_hot, and 13 fF overshot to -0.8 mV and 279 ns of settling at slow_cold.
+xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * sink reference
 * The sinks take their gate from this local diode and never from vdb. Their gate charge
@@ -46,10 +47,14 @@ xhold sense vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
 
 * replica
-* 20 kohm and 60 fF pass the preamp's DC and take the tone down about 28 dB
+* 10 kohm and 60 fF pass the preamp's DC and take the tone down about 22 dB. The reading is
+* the follower's lag behind pout minus this filter's, so while pout still drifts with vdb the
+* filter's time constant times that drift shows up in the reading. At 20 kohm that term held
+* reading A at slow_hot outside 1% until 236 ns. At 10 kohm both readings are 1 to 3% lower
+* over the CI corners, and the slowest settles in 174 ns.
 * Drawn as two equal segments folded beside the follower row, which keeps pout's wiring short.
-xrfilter1 pout filter_mid vss sky130_fd_pr__res_high_po w=1 l=30
-xrfilter2 filter_mid filtered vss sky130_fd_pr__res_high_po w=1 l=30
+xrfilter1 pout filter_mid vss sky130_fd_pr__res_high_po w=1 l=15
+xrfilter2 filter_mid filtered vss sky130_fd_pr__res_high_po w=1 l=15
 xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * copies of the follower side, device for device
 xmreplica1 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -277,7 +277,7 @@ Leaf           Size or area      Wiring (fF)  Row of its own configuration
 rf_pair        47.86 x 19.70 um  198.4        gm1 at its bias, at least 30 mS
 bias_ota       21.80 x 38.71 um  90.6         offset from the tap, at most 5 mV
 injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
-envelope_det.  6519 um2                       centre reading, at least 5 mV
+envelope_det.  5835 um2                       centre reading, at least 5 mV
 =============  ================  ===========  ===================================
 
 (``signoff run signoff/LEAF.toml``.) M2's
@@ -339,7 +339,7 @@ envelope_detector
   The follower and replica are each drawn as two halves of w=10 in one row,
   A B B A, and their sinks as halves in a 2 by 2 block, A B over B A, with
   the reference diode below. The 260 um sink resistor is four equal 65 um
-  segments and the replica's 60 um filter resistor two 30 um segments, folded
+  segments and the replica's filter resistor two segments (now 15 um each), folded
   beside the follower row to keep the preamp output short. The kit's
   res_high_po generator draws only its fixed widths (0.35 to 5.73 um), so the
   0.5, 1 and 2 um resistors are drawn by opening the generator's width
@@ -372,17 +372,39 @@ Missing join on the OTA's inn gates
   joins both halves of the inn bus was missing and one group of inn fingers
   had a floating gate. The inn pin strip now spans both halves.
 
-Reading settling on the extracted core, open
+Reading settling on the extracted core
   The clean-clone run of ``signoff run signoff/lna.toml`` on the four
-  extracted leaves misses three rows that the first cut met: reading_settle
-  at slow_hot (237.1 ns), settle_from_off_a at slow_hot (237.1 ns) and
-  settle_from_off_b at slow_cold (201.5 ns), all against 200 ns. With the
-  detector on its schematic and the other three leaves extracted, the
-  function bench still reads 205.1 ns at slow_hot (``--out
-  build/signoff/f1``), so the matched output, the wider path B switches and
-  the drawn divider's 97 fF on din share the cause with the drawn detector's
-  16.7 fF on its preamp output. The cause has not been separated further and
-  no fix is in yet, so CI fails on these rows.
+  extracted leaves (commit dec9065) missed three rows that the first cut met:
+  reading_settle at slow_hot (237.1 ns), settle_from_off_a at slow_hot
+  (237.1 ns) and settle_from_off_b at slow_cold (201.5 ns), all against
+  200 ns. With the detector on its schematic and the other three leaves
+  extracted, the function bench still read 205.1 ns at slow_hot.
+
+  Cause. A scratch copy of the slow_hot function deck that saves the
+  detector's inner nodes shows two time constants in reading A. The fast one
+  (about 25 ns) is det and detref coming up together at the enable. The slow
+  one is vdb: at the enable the preamp's gate-drain overlap and the
+  compensation cap leave +0.6 mV on vdb, which recovers through the ladder
+  with a time constant near 150 ns, and the preamp carries it to pout as a
+  1.4 mV drift at 200 ns. det follows pout directly, but detref follows it
+  through the replica's 20 kohm filter, and the filter's lag times pout's
+  drift (19 uV at 200 ns) is almost all of the reading's 21 uV error there.
+  Reading A at slow_hot is only 1.37 mV on the matched output with the drawn
+  shields on din, so its 1% band is 14 uV, and the same drift that the first
+  cut's larger readings hid now sets the settling time.
+
+  Fix. The filter went from two 30 um to two 15 um segments (10 kohm), which
+  halves its lag at the cost of 6 dB of its tone rejection, and the
+  compensation cap from 2 x 2 to 2.2 x 2.2 um, which cancels more of the
+  enable kick at slow_hot. In scratch runs on the extracted netlist with
+  only those devices edited, 2.4 x 2.4 um overshot and settled in 279 ns at
+  slow_cold, and a 6.7 kohm filter bought 11 ns more at slow_hot for another
+  3% of reading. Re-extracted, the slowest readings settle in 125.7, 174.4,
+  158.6 and 136.7 ns at tt, slow_hot, slow_cold and fast_cold, and both
+  readings are 1 to 3% lower (``signoff sim signoff/lna.toml function
+  --corner C``, one run a corner). The leaf's own configuration still
+  passes DRC, LVS and its row. The plan's aim of 150 ns at every corner is
+  still missed at slow_hot and slow_cold.
 
 Crossings outside CI
 --------------------

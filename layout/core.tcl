@@ -832,10 +832,11 @@ proc envelope_detector {} {
     # Replica filter beside the row, in two segments with both ends at the
     # bottom. Each um of pout wiring loads the preamp at 2.45 GHz, and a
     # 43 um bus out to a single 60 um bar cost 29% of the reading.
-    set filter_y [expr {6.5 - 1.8575 + 35.71 / 2.0}]
-    resistor rfilter 7.5 $filter_y 1 30 2
-    lassign [res_end 7.5 $filter_y 1 30 2 0 1] x1 y
-    lassign [res_end 7.5 $filter_y 1 30 2 1 1] x2 y
+    set filter_l 15
+    set filter_y [expr {6.5 - 1.8575 + ($filter_l + 5.71) / 2.0}]
+    resistor rfilter 7.5 $filter_y 1 $filter_l 2
+    lassign [res_end 7.5 $filter_y 1 $filter_l 2 0 1] x1 y
+    lassign [res_end 7.5 $filter_y 1 $filter_l 2 1 1] x2 y
     rect m1 [expr {$x1 - 0.45}] [expr {$y - 1.0}] [expr {$x2 + 0.45}] [expr {$y + 1.0}]
     rect m2 6.56 5.14 6.96 6.8
     rect via1 6.63 6.37 6.89 6.63
@@ -890,7 +891,7 @@ proc envelope_detector {} {
     pin en_b m2 -31.45 [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
 
     # enable charge return into din
-    device comp sky130_fd_pr__cap_mim_m3_1 -27 10 w 2 l 2
+    device comp sky130_fd_pr__cap_mim_m3_1 -27 10 w 2.2 l 2.2
     stack -31.2 [expr {($y1 + $y2) / 2.0}] 2 4
     rect m4 -31.5 [expr {$y2 - 0.3}] -27.5 9.9
     rect m3 -27.2 0.7 -26.8 9.0

@@ -71,13 +71,12 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B), wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.57 dB and p = 1.884.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.41 dB and p = 1.939.
 
 K and p are design constants taken at tt from the detector_law bench and the
 8 seeds of the estimate bench, the runs that `signoff run` makes there (see
 `frontend/estimate.py`), so the tester never needs to know the corner. They
-were taken before injector_caps and envelope_detector were drawn and must be
-taken again on the extracted leaves.
+were taken on the four extracted leaves.
 
 ## Set-up
 
