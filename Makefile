@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
 CROSSING_BENCHES := sparams noise stability function estimate
 
-.PHONY: all venv test pytest signoff plots layout picture crossings $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
+.PHONY: all venv test pytest signoff plots layout picture crossings cap-term $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -69,6 +69,15 @@ crossings: $(CROSSINGS:%=crossing-%)
 $(CROSSINGS:%=crossing-%): crossing-%: venv layout
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
+
+# The estimate's cap-corner term: the estimate bench at tt with the resistors
+# low and the capacitors high, against the tt_low crossing of make crossings.
+# A missed row must not hide the figures, so the run's exit is ignored and the
+# table, which must be there, is printed.
+cap-term: venv layout
+	@mkdir -p build
+	-signoff sim crossings/crossings.toml estimate --corner tt_low_cap_high -j 2 --out build/crossings/tt_low_cap_high > build/crossings-tt_low_cap_high.log 2>&1
+	cat build/crossings/tt_low_cap_high/spec/table.md
 
 # datasheet plots, from the tempco and function records of the last whole run
 plots: venv

@@ -9,10 +9,9 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 ven_b en_b 0 0
 
-* vdb from a copy of the bias ladder's tap, with its bypass
-vreference vref 0 {vref}
-xr_top vref vdb 0 sky130_fd_pr__res_high_po w=0.35 l=70
-xr_bottom vdb 0 0 sky130_fd_pr__res_high_po w=0.35 l=98
+* vdb from a copy of ztc_bias's preamp diode, with its bypass
+xr_set vdd vdb 0 sky130_fd_pr__res_high_po w=1 l=82
+xm_diode vdb vdb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc_vdb vdb 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * tone from 50 ohm through a C_B2-sized series cap, C_T's share as the shunt

@@ -9,7 +9,7 @@ vsupply_open vdd_open 0 {vdd}
 vref_open vref_open 0 {vref}
 ven_open en_open 0 {vdd}
 ven_b_open en_b_open 0 0
-xladder_open vref_open tap_open vdb_open 0 bias_ladder
+xladder_open vref_open tap_open 0 bias_ladder
 xota tap_open feedback vg1_open en_open en_b_open vdd_open 0 bias_ota
 lbreak vg1_open feedback 1meg
 cinject feedback inject 1

@@ -1,11 +1,21 @@
-* ztc_bias: VG1 and VDB from the reference ladder, VG1 buffered
+* ztc_bias: VG1 from the reference ladder, buffered, and VDB from a copy of the detector's preamp
 .subckt ztc_bias vref vg1 vdb en en_b vdd vss
 
 * The ladder and VDB have no enable and stay on in every mode, off included,
 * so a test reading started from off never waits for VDB to settle.
 
-xladder vref tap_g vdb vss bias_ladder
-* 3.3 pF holds VDB against the detector's RF from a 41 kohm tap
+xladder vref tap_g vss bias_ladder
+
+* VDB: a diode-connected copy of the detector's preamp at a tenth of its width, so the preamp
+* is the mirror's output and carries ten times this leg's current at every corner. A ladder tap
+* held the preamp's gate at a fixed 0.70 V, so its gain followed threshold and mobility, and
+* the tap's 41 kohm with 3.3 pF took about 140 ns to return the charge that each detector
+* enable leaves on din. The diode's 2 to 3 kohm returns it in under 10 ns.
+* 27.5 kohm from vdd sets about 49 uA at tt, 0.49 mA in the preamp (detector_law bench)
+xr_set vdd vdb vss sky130_fd_pr__res_high_po w=1 l=82
+* same length as the preamp's fingers, a tenth of its 60 um
+xm_diode vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 3.3 pF holds VDB against the detector's RF
 xc_vdb vdb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * VG1 buffer in unity feedback
@@ -19,18 +29,13 @@ cwire_vdb vdb vss 30f
 
 .ends ztc_bias
 
-* bias_ladder: VG1 and VDB taps on the reference
+* bias_ladder: VG1 tap on the reference
 * The stability bench opens the OTA loop on its own copy of this ladder.
-.subckt bias_ladder vref tap_g vdb vss
+.subckt bias_ladder vref tap_g vss
 
 * VG1 leg, 7 uA
 * the bottom resistor alone sets the VG1 tap (0.894 V from 1.20 V)
 xr_g_top vref tap_g vss sky130_fd_pr__res_high_po w=0.35 l=42
 xr_g_bottom tap_g vss vss sky130_fd_pr__res_high_po w=0.35 l=125
-
-* VDB leg, 7 uA
-* the bottom resistor alone sets VDB (0.70 V from 1.20 V)
-xr_d_top vref vdb vss sky130_fd_pr__res_high_po w=0.35 l=70
-xr_d_bottom vdb vss vss sky130_fd_pr__res_high_po w=0.35 l=98
 
 .ends bias_ladder

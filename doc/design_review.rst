@@ -118,21 +118,27 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
      - The output looked into 4.0 + j30.8 ohm at 2.45 GHz at tt, S22 was -0.84
        to -1.45 dB over the band at every corner, and S21 peaked near 2.1 GHz.
      - serious
-     - The load tank is tuned to the band and the L-match presents 50 ohm.
+     - The plan's L-match was not built: a matched drain near 500 ohm put S21
+       about 10 dB above its target (Design notes, Output match). A 56 ohm
+       res_high_po across the load tank sets the drain resistance near 50 ohm,
+       and a 9.8 pF block takes it to RFOUT with no coil in the signal path.
      - sparams bench, the project's s22 row at every corner
    * - V2
      - With the output matched and the load coil carrying 35 to 65% of the drain
        conductance, the coil's Q fall alone moves the gain 0.8 to 1.5 dB over
        temperature.
      - serious
-     - A res_high_po across the load tank carries most of the drain conductance.
+     - The 56 ohm res_high_po of V1 carries about 98% of the drain
+       conductance.
      - gain_tempco row, and one tempco run at tt with the load coil's Q held at
        its 27 C value (Design notes, Output match)
    * - V3
      - A match Q near 4 loses S22 at slow_hot to the MIM's cap-low corner and
        the drain's rising conductance.
      - moderate
-     - The shunt resistor of V2 keeps the match's Q at 3 or less.
+     - There is no match network left to have a Q: the drain resistor of V1
+       looks back near 50 ohm, and the 9.8 pF block's reactance is about
+       7 ohm, so the MIM corner barely moves S22.
      - s22 row at slow_hot, and tt with the passives low and high in
        ``doc/crossings.rst``
    * - V4
@@ -140,24 +146,31 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
        69 mV at fast_cold, and seeds with -1.6 to -1.9 mV of offset put the
        estimate 2.19 dB off at slow_hot.
      - serious
-     - The preamp is biased by a set current, and the follower and its replica
-       are sized for 1 mV of offset.
+     - Open. A current-biased three-stage preamp with its follower and
+       replica sized for 1 mV was built and not kept (3.19 dB estimate error
+       at slow_hot, 279 ns of settling at slow_cold; Design notes). The
+       first cut's detector stays, and the readings and offsets that miss
+       the plan are listed in ``signoff/pending`` (detector_reading,
+       gain_estimate).
      - gain_estimate row at every corner with 8 seeds, the detector_law bench's
        centre reading at every corner, the crossings in ``doc/crossings.rst``
    * - V5
      - A current-biased preamp with its gate at VDB leaves its sink out of
        saturation at slow_cold.
      - serious
-     - DIN stays at VDB. The preamp's gate is AC-coupled from DIN and biased
-       from a diode-connected copy through a poly resistor.
+     - Not needed while the preamp's gate sits at VDB (V4 open). DIN stays at
+       VDB in every mode; the AC-coupled gate was part of the design that was
+       not kept.
      - detector_law bench, which prints the preamp current and its sink's
        voltage at every corner, and the function bench
    * - V6
      - The divider's MIM share and a weak-inversion detector law put the
        estimate -1.55 dB off at slow_hot with cap low.
      - serious
-     - The divider's shunt is almost all oxide and the follower runs as a
-       square-law device at the reading levels.
+     - Open. The divider's shunt is about 70% oxide against the plan's 95%,
+       and the follower's secant exponent is 1.83 to 1.99 over the corners.
+       The capacitor corner's share is measured by ``make cap-term`` against
+       the tt_low crossing (Design notes).
      - estimate at tt with the passives low and high (``doc/crossings.rst``),
        the detector_law bench's secant exponent at every corner
    * - V7

@@ -905,10 +905,11 @@ proc envelope_detector {} {
 
     # sink reference, four segments with both ends at the top
     set sink_x -36
-    set sink_y [expr {19.5 + 1.8575 - 70.71 / 2.0}]
-    resistor rsink $sink_x $sink_y 0.5 65 4
+    set sink_l 32.5
+    set sink_y [expr {19.5 + 1.8575 - ($sink_l + 5.71) / 2.0}]
+    resistor rsink $sink_x $sink_y 0.5 $sink_l 4
     foreach {k end} {0 -1 1 -1 1 1 2 1 2 -1 3 -1} {
-        lassign [res_end $sink_x $sink_y 0.5 65 4 $k $end] x y
+        lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 $k $end] x y
         set pad($k,$end) [list $x $y]
     }
     foreach {a b end} {0 1 -1 1 2 1 2 3 -1} {
@@ -916,9 +917,9 @@ proc envelope_detector {} {
         lassign $pad($b,$end) x2 y
         rect m1 [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] [expr {$y + 1.0}]
     }
-    lassign [res_end $sink_x $sink_y 0.5 65 4 3 1] x y
+    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 3 1] x y
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lassign [res_end $sink_x $sink_y 0.5 65 4 0 1] x y
+    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 0 1] x y
     stack $x $y 1 3
     rect m3 [expr {$x - 0.2}] -7.86 [expr {$x + 0.2}] $y
     stack $x -7.86 2 3

@@ -71,7 +71,7 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B), wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.41 dB and p = 1.939.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.49 dB and p = 1.931.
 
 K and p are design constants taken at tt from the detector_law bench and the
 8 seeds of the estimate bench, the runs that `signoff run` makes there (see
@@ -102,7 +102,9 @@ only after `source .venv/bin/activate`.
 
 `make crossings` runs sparams, noise, stability, function and estimate (8
 seeds) at the crossings of `crossings/crossings.toml`, a configuration outside
-`signoff/` that CI never runs, and writes `doc/crossings.rst`.
+`signoff/` that CI never runs, and writes `doc/crossings.rst`. `make cap-term` runs the
+estimate bench at tt with the resistors low and the capacitors high, which set
+against the tt_low crossing gives the estimate's capacitor-corner term.
 
 `make test` is the test command that CI runs: the pytest suite, then
 `signoff run` on each configuration in `signoff/`. `signoff` is the project's
