@@ -393,18 +393,36 @@ Reading settling on the extracted core
   shields on din, so its 1% band is 14 uV, and the same drift that the first
   cut's larger readings hid now sets the settling time.
 
-  Fix. The filter went from two 30 um to two 15 um segments (10 kohm), which
-  halves its lag at the cost of 6 dB of its tone rejection, and the
-  compensation cap from 2 x 2 to 2.2 x 2.2 um, which cancels more of the
-  enable kick at slow_hot. In scratch runs on the extracted netlist with
-  only those devices edited, 2.4 x 2.4 um overshot and settled in 279 ns at
-  slow_cold, and a 6.7 kohm filter bought 11 ns more at slow_hot for another
-  3% of reading. Re-extracted, the slowest readings settle in 125.7, 174.4,
-  158.6 and 136.7 ns at tt, slow_hot, slow_cold and fast_cold, and both
-  readings are 1 to 3% lower (``signoff sim signoff/lna.toml function
-  --corner C``, one run a corner). The leaf's own configuration still
-  passes DRC, LVS and its row. The plan's aim of 150 ns at every corner is
-  still missed at slow_hot and slow_cold.
+  First fix. The filter went from two 30 um to two 15 um segments
+  (10 kohm), which halves its lag at the cost of 6 dB of its tone rejection,
+  and the compensation cap from 2 x 2 to 2.2 x 2.2 um, which cancels more of
+  the enable kick at slow_hot (2.4 x 2.4 um overshot and settled in 279 ns at
+  slow_cold in a scratch run). Re-extracted, the slowest readings settled in
+  125.7, 174.4, 158.6 and 136.7 ns at tt, slow_hot, slow_cold and fast_cold
+  (commit 573d6d5, ``signoff sim signoff/lna.toml function --corner C``).
+  The crossings then missed by more than before: 278.2 ns at sf_hot and
+  201.6 ns at sf_cold (``make crossings`` on that commit). At sf_hot the
+  same 11 fF overshoots and leaves -1.65 mV on vdb, so a fixed cap can't
+  cancel the kick at both slow_hot and sf_hot. A 0.55 pF vdb bypass in place
+  of 3.3 pF made sf_hot worse (326 ns, scratch run).
+
+  Second fix, kept. The cause is the slow vdb node and a preamp whose gain
+  follows its gate voltage (about 6% of the reading per mV of din at
+  sf_hot). VDB now comes from a diode-connected copy of the preamp at a
+  tenth of its width, fed from vdd through 27.5 kohm, so the preamp is a
+  current mirror (0.49 mA at tt) and vdb's source impedance falls from
+  41 kohm to about 2 to 3 kohm. The charge of each enable is gone in under
+  10 ns, and the ladder now carries only the VG1 leg (7 uA from VREF). With
+  the mirror alone the slowest reading at slow_hot was 196 ns, now set by
+  the follower's own hold: its 5 uA sinks became 10 uA (sink resistor four
+  32.5 um segments), which took it to 146 ns. Re-extracted (commit 77d5140,
+  one function run a corner), the slowest readings settle in 101.6, 146.6,
+  127.4 and 113.6 ns at tt, slow_hot, slow_cold and fast_cold, inside the
+  plan's 150 ns aim. Reading A is 9.70, 1.40, 11.18 and 41.83 mV there, so
+  the spread is 30:1 where it was 36:1, with slow_cold 3.2 times higher. The
+  leaf's own configuration still passes DRC, LVS and its row, and at tt the
+  estimate's 8 seeds now show -1.32 to +1.27 mV of offset and 0.32 to
+  0.72 dB of error with K and p taken again (13.49 dB, 1.931).
 
 Crossings outside CI
 --------------------

@@ -146,21 +146,23 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
        69 mV at fast_cold, and seeds with -1.6 to -1.9 mV of offset put the
        estimate 2.19 dB off at slow_hot.
      - serious
-     - Open. A current-biased three-stage preamp with its follower and
+     - In part. A current-biased three-stage preamp with its follower and
        replica sized for 1 mV was built and not kept (3.19 dB estimate error
        at slow_hot, 279 ns of settling at slow_cold; Design notes). The
-       first cut's detector stays, and the readings and offsets that miss
-       the plan are listed in ``signoff/pending`` (detector_reading,
-       gain_estimate).
+       first cut's preamp is now the output of a current mirror: VDB is a
+       diode-connected copy of it in ztc_bias, fed from vdd (Design notes,
+       Reading settling on the extracted core). Reading A still spans 30:1
+       over the CI corners, and the readings and offsets that miss the plan
+       are listed in ``signoff/pending`` (detector_reading, gain_estimate).
      - gain_estimate row at every corner with 8 seeds, the detector_law bench's
        centre reading at every corner, the crossings in ``doc/crossings.rst``
    * - V5
      - A current-biased preamp with its gate at VDB leaves its sink out of
        saturation at slow_cold.
      - serious
-     - Not needed while the preamp's gate sits at VDB (V4 open). DIN stays at
-       VDB in every mode; the AC-coupled gate was part of the design that was
-       not kept.
+     - The mirrored preamp has its source on vss and no sink, so the
+       headroom case does not arise. DIN stays at VDB in every mode, and VDB
+       is the mirror's diode, which stays on in every mode.
      - detector_law bench, which prints the preamp current and its sink's
        voltage at every corner, and the function bench
    * - V6
