@@ -170,6 +170,18 @@ Gain estimate at slow_hot, second attempt
   from 13.08 dB at tt to 12.25 dB at slow_hot, and at w=32 it read 12.97 and
   13.09 dB (seedless estimate runs, DIN phasors).
 
+Gain estimate at slow_hot, fourth attempt
+  The preamp became the output of a current mirror whose diode sits in
+  ztc_bias (see Reading settling on the extracted core). In the clean-clone
+  run of commit bfdd4cf no seed is void any more, the offset spread fell to
+  -1.40 to +1.35 mV over the corners, and the estimate is met at tt
+  (0.72 dB), slow_cold (0.91 dB) and fast_cold (1.05 dB). At slow_hot it
+  still misses, 7.80 dB worst: the centre reading there is only 3.4 mV and
+  reading A of seeds 3 and 7 is 0.69 and 0.25 mV, so offsets of -0.85 and
+  -1.26 mV decide them (4.08 and 7.80 dB). The seed with the least offset
+  reads 1.52 dB, which is the law and divider term. The row stays listed in
+  ``signoff/pending`` with this figure.
+
 Output match
 ------------
 
@@ -427,20 +439,39 @@ Reading settling on the extracted core
 Crossings outside CI
 --------------------
 
-The shortest benches were run once at the crossings that the plan lists, on
-scratch copies of the benches with the corner header replaced. None of these
-is in CI.
+``make crossings`` runs sparams, noise, stability, function and estimate (8
+seeds) at the ten crossings of ``crossings/crossings.toml`` through signoff's
+own corner set-up, on the four extracted leaves, and writes
+``doc/crossings.rst``. The table there comes from the run on commit 77d5140
+(the circuits of this design). None of it is in CI.
 
-* sparams and noise: every crossing met. The tightest cases are fs at 120 C
-  and 1.62 V with the passives low (S21 10.43 dB, noise figure 4.58 dB) and
-  ss at 120 C and 1.62 V with the passives high (noise figure 4.79 dB). The
-  second is worse than CI's slow_hot (4.44 dB), so for this design the low
-  passives are not the worst case for noise.
-* stability: phase margin 70.5 to 77.9 deg and VG1 within 4.6 mV of its tap
-  over sf and fs at both temperatures, ff at 120 C, and each CI corner with
-  the passives at the opposite extreme.
-* VG1 misses its 5 mV budget at 120 C and 1.98 V, +8.6 mV at tt and +8.8 mV
-  at ff. The five-transistor OTA's diode-side drain moves about 0.8 V between
-  cold at low supply and hot at high supply, and 35 dB of loop gain leaves
-  about 12 mV of spread. This is not a CI corner and no row holds it; it is
+* S21, S11, S22, mu, noise figure, stability, start-up and every reading's
+  settling are met at every crossing. The tightest are S21 of 10.88 dB and
+  noise figure 4.70 dB at fs_hot (fs, 120 C, 1.62 V, passives low), and the
+  slowest reading settles in 157.8 ns at slow_hot_high, the one case above
+  the plan's 150 ns aim.
+* The gain estimate misses at the four hot crossings, where reading A is
+  0.06 to 4.7 mV over the seeds and the detector's offset of -1.28 to
+  +1.23 mV acts on it: 3.05 dB at sf_hot, 13.17 dB at fs_hot (one seed's
+  reading A is 0.06 mV), 3.87 dB at ff_hot and 2.85 dB at slow_hot_high. These are
   listed in ``signoff/pending``.
+* The first scratch-deck crossings (copies of the benches with the corner
+  header replaced, before ``make crossings`` existed) gave VG1 8.6 mV above
+  its tap at tt and 8.8 mV at ff, 120 C and 1.98 V, against the 5 mV budget.
+  The five-transistor OTA's diode-side drain moves about 0.8 V between cold
+  at low supply and hot at high supply, and 35 dB of loop gain leaves about
+  12 mV of spread. No crossing of the plan and no row holds that case; it is
+  listed in ``signoff/pending``.
+
+Capacitor corner of the estimate
+--------------------------------
+
+The kit moves its resistors and capacitors only together as low or high,
+so the capacitor term is taken at tt with the resistors low: ``make
+cap-term`` runs the estimate bench with the capacitors high, against the
+tt_low crossing with them low (commit 77d5140). The mean k_db of the 8 seeds
+is 13.400 dB with the capacitors low and 13.556 dB with them high, so the
+MIM corner moves the estimate by 0.16 dB from one extreme to the other,
+while S21 itself moves from 13.89 to 15.49 dB. The worst error is 0.58 and
+0.53 dB. The divider's shunt is still about 70% oxide, so this term is what
+the plan's 95% would have shrunk.

@@ -24,8 +24,9 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
        loads the VREF ladder through the VDB tap and drops VG1 by about 106 mV.
      - serious
      - DIN is reached only through series MIM caps, every switch sits on the
-       0 V side of its cap, and VDB is a bypassed ladder tap that stays on in
-       every mode.
+       0 V side of its cap, and VDB is a bypassed node that stays on in every
+       mode (a ladder tap in the first cut, now a diode-connected copy of the
+       detector's preamp fed from vdd, which no longer loads the ladder).
      - function bench at every corner, which prints VG1 and DIN in the normal,
        A, B and off modes (``vg1_*_v``, ``din_*_v``)
    * - R2

@@ -26,43 +26,60 @@ TEST, EN --> [ test_control ] --> core, detector and path enables
 
 ## Results
 
-Every figure below is from the first cut's schematic and comes from one whole
-run, `signoff run signoff/lna.toml -j 8`, made on 2026-12-23 on the circuits
-of commit f3099d4. The circuits have changed since (matched output, drawn and
-extracted core leaves), and no whole run of the current circuits has passed
-yet. The figures of the current circuits are in doc/design-notes.rst, each
-with the run that made it, and the rows that now miss are in
-`signoff/pending`. The estimate rows are the
-worst of 8 fixed mismatch seeds at each corner.
+Every figure below comes from one whole run, `signoff run signoff/lna.toml`
+in the clean-clone CI run of commit bfdd4cf (2026-12-23). In that run the four
+drawn leaves (rf_pair, bias_ota, injector_caps, envelope_detector) are
+simulated from their extracted netlists with capacitance, and test_control,
+replica_mirror, the coils and the rest of each top-level subcircuit
+(ztc_bias's ladder and diode, lna_core's passives, tone_injector's switches)
+from their schematics, so each figure is marked "extracted leaves". signoff
+itself labels these rows "on the schematic", because not every subcircuit
+has a layout. The estimate rows are the worst of 8 fixed mismatch seeds at
+each corner. The crossings outside CI are in `doc/crossings.rst`.
 
-| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz (dB) | at least 9 | 14.17 | 10.81 | 14.25 | 16.14 | met |
-| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8 | -13.2 | -18.8 | -15.4 | -10.0 | met |
-| Least mu, 0.1 to 10 GHz | at least 1 | 1.055 | 1.079 | 1.048 | 1.048 | met |
-| Worst noise figure, 2.40 to 2.50 GHz (dB) | at most 5.0 | 2.83 | 4.45 | 2.57 | 1.98 | met |
-| Gain change, -20 to 120 C (dB) | at most 2.5 | 2.30 | | | | met |
-| Supply current change, -20 to 120 C (%) | at most 15 | 10.9 | | | | met |
-| Power, test mode off (mW) | at most 11.5 | 7.84 | | | | met |
-| Gain estimate error (dB) | at most 1.5 | 0.56 | 2.19 | 1.35 | 0.52 | missed at slow_hot |
-| Transient gain (dB) | at least 9 | 14.14 | 10.79 | 14.14 | 16.12 | met |
-| Slowest reading settling (ns) | at most 200 | 117 | 164 | 153 | 118 | met |
-| Start-up (ns) | at most 1000 | 11 | 11 | 34 | 10 | met |
-| OTA phase margin (deg) | at least 45 | 75.2 | 76.0 | 77.0 | 74.9 | met |
-| M1 ZTC margin (mV) | at least 0 | 34.1 | | | | met |
-| M2 ZTC margin (mV) | at least 0 | 36.6 | | | | met |
-| IIP3 (dBm), stretch | at least -10 | -13.3 | | | | missed |
-| Noise figure (dB), stretch | at most 4.0 | 2.83 | | | | met |
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.45 GHz (dB) | at least 9 | 15.43 | 11.15 | 15.68 | 18.37 | extracted leaves | met |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8 | -16.1 | -20.1 | -17.0 | -12.2 | extracted leaves | met |
+| Worst S22, 2.40 to 2.50 GHz (dB), project row | at most -10 | -16.4 | -16.6 | -16.1 | -14.5 | extracted leaves | met |
+| Least mu, 0.1 to 10 GHz | at least 1 | 1.050 | 1.053 | 1.052 | 1.052 | extracted leaves | met |
+| Worst noise figure, 2.40 to 2.50 GHz (dB) | at most 5.0 | 2.84 | 4.57 | 2.60 | 1.96 | extracted leaves | met |
+| Gain change, -20 to 120 C (dB) | at most 2.5 | 2.19 | | | | extracted leaves | met |
+| Supply current change, -20 to 120 C (%) | at most 15 | 10.7 | | | | extracted leaves | met |
+| Power, test mode off (mW) | at most 11.5 | 7.95 | | | | extracted leaves | met |
+| Gain estimate error (dB) | at most 1.5 | 0.72 | 7.80 | 0.91 | 1.05 | extracted leaves | missed at slow_hot |
+| Transient gain (dB) | at least 9 | 15.13 | 10.91 | 15.20 | 18.01 | extracted leaves | met |
+| Slowest reading settling (ns) | at most 200 | 101.6 | 146.6 | 127.4 | 113.6 | extracted leaves | met |
+| Reading A entered from off (ns) | at most 200 | 98.7 | 146.6 | 126.3 | 98.4 | extracted leaves | met |
+| Reading B entered from off (ns) | at most 200 | 97.1 | 116.2 | 112.1 | 88.8 | extracted leaves | met |
+| Start-up (ns) | at most 1000 | 9.8 | 10.7 | 32.9 | 9.0 | extracted leaves | met |
+| OTA phase margin (deg) | at least 45 | 74.5 | 75.4 | 76.5 | 74.1 | extracted leaves | met |
+| M1 ZTC margin (mV) | at least 0 | 33.5 | | | | extracted leaves | met |
+| M2 ZTC margin (mV) | at least 0 | 36.9 | | | | extracted leaves | met |
+| IIP3 (dBm), stretch | at least -10 | -14.7 | | | | extracted leaves | missed |
+| Noise figure (dB), stretch | at most 4.0 | 2.84 | | | | extracted leaves | met |
+| Detector centre reading (mV), stretch | at least 20 | 6.6 | 3.4 | 8.0 | 13.6 | extracted leaves | missed |
 
-The estimate misses its limit at slow_hot in two of eight seeds, where the LNA
-sits 2.2 dB under the detector's centre level and the readings are only 2.4 to
-8.3 mV. The behavioural model, the mode decoder's own bench and flow, and the
-drawn core are not built yet. Each open item is listed with its reason in
-`signoff/pending`.
+The same run signs off each leaf's own configuration (`signoff/rf_pair.toml`,
+`bias_ota.toml`, `injector_caps.toml`, `envelope_detector.toml`): zero DRC
+errors, an LVS match, capacitance extraction and its own row, all SIGNOFF
+PASS. The planted faults ladder_digits_swapped (caught by ztc_m1) and
+dummy_gate_floating (caught by rf_pair's LVS) are both caught.
+
+The estimate misses at slow_hot, where the LNA sits 2 dB under the detector's
+centre level: reading A of two seeds is 0.25 and 0.69 mV against -1.26 and
+-0.85 mV of detector offset. The behavioural model, the mode decoder's own
+bench and flow, and the datasheet are not built yet. Each open item is listed
+with its reason in `signoff/pending`.
 
 ![Gain and supply current over temperature at tt](doc/gain_temperature.png)
 
 ![Detector readings through the modes at tt](doc/readings.png)
+
+`make plots` drew the two plots above from the tempco and function records
+of the same run (commit bfdd4cf).
+
+![Drawn core leaves](doc/core_layout.png)
 
 ## Tester procedure
 
