@@ -170,6 +170,16 @@ Gain estimate at slow_hot, second attempt
   from 13.08 dB at tt to 12.25 dB at slow_hot, and at w=32 it read 12.97 and
   13.09 dB (seedless estimate runs, DIN phasors).
 
+Gain estimate at slow_hot, third attempt
+  The first-cut detector and divider were kept on the matched output, with
+  the w=32 path B switches. A single estimate run at slow_hot read up to
+  6.4 dB. In the clean-clone run of commit dec9065 on the four extracted
+  leaves, 2 of 8 seeds at slow_hot were void, with reading A below zero
+  (-0.35 mV against 1.47 mV for B), and the row also missed at slow_cold
+  (3.82 dB) and fast_cold (1.23 dB). The matched output halves RFOUT's swing
+  and the drawn divider's shields add 97 fF on din, so reading A at slow_hot
+  fell to about 1.4 mV, under the detector's offset of up to 3.2 mV.
+
 Gain estimate at slow_hot, fourth attempt
   The preamp became the output of a current mirror whose diode sits in
   ztc_bias (see Reading settling on the extracted core). In the clean-clone
