@@ -176,7 +176,7 @@ Gain estimate at slow_hot, third attempt
   6.4 dB. In the clean-clone run of commit dec9065 on the four extracted
   leaves, 2 of 8 seeds at slow_hot were void, with reading A below zero
   (-0.35 mV against 1.47 mV for B), and the row also missed at slow_cold
-  (3.82 dB) and fast_cold (1.23 dB). The matched output halves RFOUT's swing
+  (3.82 dB) and fast_cold (1.23 dB). The matched output lowers RFOUT's swing
   and the drawn divider's shields add 97 fF on din, so reading A at slow_hot
   fell to about 1.4 mV, under the detector's offset of up to 3.2 mV.
 
