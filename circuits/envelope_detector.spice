@@ -7,7 +7,7 @@
 xrbias vdb din vss sky130_fd_pr__res_high_po w=1 l=60
 
 * common-source preamp
-* wide for gm at 0.4 mA with the gate at vdb, six fingers to share the drains
+* wide for gm at about 0.5 mA, mirrored from ztc_bias's w=6 diode, six fingers to share the drains
 xmpre pout din vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * 1.5 kohm, corner near 1.4 GHz, leaves follower headroom at 1.62 V
 xrload supply pout vss sky130_fd_pr__res_high_po w=2 l=8
@@ -16,16 +16,18 @@ xmhead supply en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 
 * enable charge compensation
 * At enable, pout rises by about 1 V and the preamp's gate-drain overlap pushes charge into din,
-* which it can only return through vdb. vdb recovers through its ladder in over 100 ns, so the
-* 11 fF from en_b takes that charge back at the same edge. At 9 fF the extracted detector left
-* +0.6 mV on vdb at slow_hot, and 13 fF overshot to -0.8 mV and 279 ns of settling at slow_cold.
+* which it can only return through vdb, and the 11 fF from en_b takes that charge back at the
+* same edge. The value was set while vdb was a 41 kohm ladder tap: 9 fF left +0.6 mV on vdb at
+* slow_hot, and 13 fF overshot to -0.8 mV and 279 ns of settling at slow_cold. With vdb now the
+* mirror's diode, what is left returns in about 6 ns, and the value was not tuned again.
 xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * sink reference
 * The sinks take their gate from this local diode and never from vdb. Their gate charge
 * would otherwise kick vdb at every enable.
 * 85 kohm sets about 10 uA. The follower stays in weak inversion, and its hold cap charges
-* twice as fast as at 5 uA, which took 50 ns off the slowest reading at slow_hot.
+* twice as fast as at 5 uA, which took 50 ns off the slowest reading at slow_hot (scratch
+* runs of the extracted function deck, 196 to 146 ns).
 * Drawn as four equal segments in series, folded to fit the leaf.
 xrsink1 supply sink_a vss sky130_fd_pr__res_high_po w=0.5 l=32.5
 xrsink2 sink_a sink_b vss sky130_fd_pr__res_high_po w=0.5 l=32.5
@@ -52,8 +54,9 @@ xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
 * 10 kohm and 60 fF pass the preamp's DC and take the tone down about 22 dB. The reading is
 * the follower's lag behind pout minus this filter's, so while pout still drifts with vdb the
 * filter's time constant times that drift shows up in the reading. At 20 kohm that term held
-* reading A at slow_hot outside 1% until 236 ns. At 10 kohm both readings are 1 to 3% lower
-* over the CI corners, and the slowest settles in 174 ns.
+* reading A at slow_hot outside 1% until 236 ns with vdb on its ladder tap. At 10 kohm both
+* readings were 1 to 3% lower over the CI corners; since vdb became the mirror's diode it
+* hardly drifts, and the filter was kept at 10 kohm.
 * Drawn as two equal segments folded beside the follower row, which keeps pout's wiring short.
 xrfilter1 pout filter_mid vss sky130_fd_pr__res_high_po w=1 l=15
 xrfilter2 filter_mid filtered vss sky130_fd_pr__res_high_po w=1 l=15

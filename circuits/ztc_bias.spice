@@ -7,15 +7,17 @@
 xladder vref tap_g vss bias_ladder
 
 * VDB: a diode-connected copy of the detector's preamp at a tenth of its width, so the preamp
-* is the mirror's output and carries ten times this leg's current at every corner. A ladder tap
-* held the preamp's gate at a fixed 0.70 V, so its gain followed threshold and mobility, and
-* the tap's 41 kohm with 3.3 pF took about 140 ns to return the charge that each detector
-* enable leaves on din. The diode's 2 to 3 kohm returns it in under 10 ns.
-* 27.5 kohm from vdd sets about 49 uA at tt, 0.49 mA in the preamp (detector_law bench)
+* is the mirror's output. It carries 11 to 13 times this leg's current over the CI corners, not
+* 10, because its drain sits at 0.88 to 1.13 V against the diode's 0.69 to 0.76 V at L = 0.15.
+* A ladder tap held the preamp's gate at a fixed 0.70 V, so its current ran from 135 to 512 uA
+* over the corners, and the tap's 41 kohm with 3.3 pF took about 140 ns to return the charge
+* that each detector enable leaves on din. The diode's 1.7 to 1.9 kohm returns it in about 6 ns.
+* 27.5 kohm from vdd sets 40 uA at tt (29 to 42 uA over the corners), and the preamp carries
+* 351 to 486 uA (detector_law bench).
 xr_set vdd vdb vss sky130_fd_pr__res_high_po w=1 l=82
 * same length as the preamp's fingers, a tenth of its 60 um
 xm_diode vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 3.3 pF holds VDB against the detector's RF
+* 3.3 pF holds VDB against the detector's RF, which reaches it through din's 20 kohm
 xc_vdb vdb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * VG1 buffer in unity feedback

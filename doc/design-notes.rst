@@ -172,13 +172,13 @@ Gain estimate at slow_hot, second attempt
 
 Gain estimate at slow_hot, third attempt
   The first-cut detector and divider were kept on the matched output, with
-  the w=32 path B switches. A single estimate run at slow_hot read up to
-  6.4 dB. In the clean-clone run of commit dec9065 on the four extracted
+  the w=32 path B switches. In the clean-clone run of commit dec9065 on the four extracted
   leaves, 2 of 8 seeds at slow_hot were void, with reading A below zero
   (-0.35 mV against 1.47 mV for B), and the row also missed at slow_cold
   (3.82 dB) and fast_cold (1.23 dB). The matched output lowers RFOUT's swing
   and the drawn divider's shields add 97 fF on din, so reading A at slow_hot
-  fell to about 1.4 mV, under the detector's offset of up to 3.2 mV.
+  fell to 1.37 mV (function bench of the same run), under the detector's
+  offset of up to 3.2 mV.
 
 Gain estimate at slow_hot, fourth attempt
   The preamp became the output of a current mirror whose diode sits in
@@ -423,28 +423,40 @@ Reading settling on the extracted core
   125.7, 174.4, 158.6 and 136.7 ns at tt, slow_hot, slow_cold and fast_cold
   (commit 573d6d5, ``signoff sim signoff/lna.toml function --corner C``).
   The crossings then missed by more than before: 278.2 ns at sf_hot and
-  201.6 ns at sf_cold (``make crossings`` on that commit). At sf_hot the
+  201.6 ns at sf_cold (``make crossings`` on that commit, stopped after its
+  first four crossings once this fix was replaced). At sf_hot the
   same 11 fF overshoots and leaves -1.65 mV on vdb, so a fixed cap can't
   cancel the kick at both slow_hot and sf_hot. A 0.55 pF vdb bypass in place
   of 3.3 pF made sf_hot worse (326 ns, scratch run).
 
   Second fix, kept. The cause is the slow vdb node and a preamp whose gain
   follows its gate voltage (about 6% of the reading per mV of din at
-  sf_hot). VDB now comes from a diode-connected copy of the preamp at a
+  sf_hot, from the function record of that sf_hot crossing). VDB now comes from a diode-connected copy of the preamp at a
   tenth of its width, fed from vdd through 27.5 kohm, so the preamp is a
-  current mirror (0.49 mA at tt) and vdb's source impedance falls from
-  41 kohm to about 2 to 3 kohm. The charge of each enable is gone in under
-  10 ns, and the ladder now carries only the VG1 leg (7 uA from VREF). With
+  current mirror and vdb's source impedance falls from 41 kohm to 1.7 to
+  1.9 kohm (the diode's gm from an operating-point deck of the leg at each
+  CI corner's models). The charge of each enable is gone in about 6 ns, and
+  the ladder now carries only the VG1 leg (7 uA from VREF). The leg draws 29
+  to 42 uA over the CI corners (40 uA at tt, same deck) in every mode, off included,
+  and the preamp carries 11 to 13 times that, 351 to 486 uA, where the
+  ladder tap gave 135 to 512 uA (detector_law bench, clean-clone runs of
+  bfdd4cf and dec9065). The ratio is above the widths' 10 because the
+  preamp's drain sits at 0.88 to 1.13 V against the diode's 0.69 to
+  0.76 V at L = 0.15. The 11 fF enable compensation and the 10 kohm filter
+  of the first fix were kept without tuning them again. With
   the mirror alone the slowest reading at slow_hot was 196 ns, now set by
   the follower's own hold: its 5 uA sinks became 10 uA (sink resistor four
   32.5 um segments), which took it to 146 ns. Re-extracted (commit 77d5140,
   one function run a corner), the slowest readings settle in 101.6, 146.6,
   127.4 and 113.6 ns at tt, slow_hot, slow_cold and fast_cold, inside the
   plan's 150 ns aim. Reading A is 9.70, 1.40, 11.18 and 41.83 mV there, so
-  the spread is 30:1 where it was 36:1, with slow_cold 3.2 times higher. The
-  leaf's own configuration still passes DRC, LVS and its row, and at tt the
-  estimate's 8 seeds now show -1.32 to +1.27 mV of offset and 0.32 to
-  0.72 dB of error with K and p taken again (13.49 dB, 1.931).
+  the spread is 30:1 where it was 36:1 (clean-clone run of dec9065), with
+  slow_cold 3.2 times higher; the clean-clone run of bfdd4cf gives the same
+  readings. The leaf's own configuration still passes DRC, LVS and its row,
+  and at tt the estimate's 8 seeds show -1.32 to +1.27 mV of offset and 0.32
+  to 0.72 dB of error with K and p taken again (13.49 dB, 1.931), in
+  ``signoff sim signoff/lna.toml detector_law estimate --corner tt
+  --samples 8`` on 77d5140.
 
 Crossings outside CI
 --------------------

@@ -153,7 +153,7 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
        first cut's preamp is now the output of a current mirror: VDB is a
        diode-connected copy of it in ztc_bias, fed from vdd (Design notes,
        Reading settling on the extracted core). Reading A still spans 30:1
-       over the CI corners, and the readings and offsets that miss the plan
+       over the CI corners (clean-clone run of bfdd4cf), and the readings and offsets that miss the plan
        are listed in ``signoff/pending`` (detector_reading, gain_estimate).
      - gain_estimate row at every corner with 8 seeds, the detector_law bench's
        centre reading at every corner, the crossings in ``doc/crossings.rst``
@@ -171,7 +171,8 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
        estimate -1.55 dB off at slow_hot with cap low.
      - serious
      - Open. The divider's shunt is about 70% oxide against the plan's 95%,
-       and the follower's secant exponent is 1.83 to 1.99 over the corners.
+       and the follower's secant exponent is 1.866 to 1.966 over the CI
+       corners (detector_law bench, clean-clone run of bfdd4cf).
        The capacitor corner's share is measured by ``make cap-term`` against
        the tt_low crossing (Design notes).
      - estimate at tt with the passives low and high (``doc/crossings.rst``),

@@ -91,9 +91,10 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.49 dB and p = 1.931.
 
 K and p are design constants taken at tt from the detector_law bench and the
-8 seeds of the estimate bench, the runs that `signoff run` makes there (see
-`frontend/estimate.py`), so the tester never needs to know the corner. They
-were taken on the four extracted leaves.
+8 seeds of the estimate bench, the same runs that `signoff run` makes there,
+made with `signoff sim signoff/lna.toml detector_law estimate --corner tt
+--samples 8` on commit 77d5140 with the four leaves extracted (see
+`frontend/estimate.py`), so the tester never needs to know the corner.
 
 ## Set-up
 
