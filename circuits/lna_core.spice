@@ -7,8 +7,15 @@
 xl_in rfin vss vss coil ind=8.9n
 
 * rf pair
-xpair d1 vg1 rfin d2 g2 mid vdd vss rf_pair
+xpair d1 gate1 rfin d2 gate2 mid vdd vss rf_pair
 xc_g1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* drawn gate resistance
+* Neither the kit's model nor the extraction has it. 64 fingers of 2.5 um,
+* each with one licon (152 ohm) at both ends and L = 0.18 poly at 48.2 ohm
+* per square: 76 + 48.2 * (2.5 / 0.18) / 12 = 131.8 ohm a finger.
+rgate1 vg1 gate1 2.06
+rgate2 g2 gate2 2.06
 
 * interstage tank, about 7 kohm of poly across the coil
 * The coil is tuned with the drawn rf_pair's drain capacitance, which puts
