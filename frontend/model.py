@@ -21,8 +21,8 @@ OXIDE_SPREAD = 0.036
 # coil Q at 2.45 GHz at -20, 27 and 120 C
 COIL_Q_POINTS = ((-20.0, 11.5), (27.0, 10.0), (120.0, 7.0))
 
-# nodes of the stack, rfin and rfout at the pads
-NODES = ("rfin", "vg1", "d1", "g2", "mid", "d2", "rfout", "vg2")
+# nodes of the stack, rfin and rfout at the pads, gate1 and gate2 behind the drawn gate resistance
+NODES = ("rfin", "vg1", "gate1", "d1", "g2", "gate2", "mid", "d2", "rfout", "vg2")
 
 DEVICE_KEYS = ("id_a", "gm_s", "gmb_s", "gds_s", "gm_slope_s_per_v", "gm_curvature_s_per_v2",
                "drain_noise_a2_per_hz", "capacitance_f")
@@ -37,7 +37,7 @@ SCHEMA = {
     "m2": DEVICE_KEYS,
     "coils": {"input": COIL_KEYS, "interstage": COIL_KEYS, "load": COIL_KEYS},
     "resistors": {"interstage": RESISTOR_KEYS, "load": RESISTOR_KEYS, "gate2": RESISTOR_KEYS,
-                  "output": RESISTOR_KEYS},
+                  "output": RESISTOR_KEYS, "gate1_drawn": RESISTOR_KEYS, "gate2_drawn": RESISTOR_KEYS},
     "capacitors": ("bypass_f", "coupling_f", "output_f"),
     "networks": ("gate1_ohm", "gate2_bias_ohm", "injector_rfin_s", "injector_rfout_s"),
     "divider": ("b1_f", "oxide_f", "junction_f", "b2_f", "din_f"),
@@ -248,9 +248,10 @@ def stack_equations(omega, p, port_ohms=PORT_OHMS, gates=None):
     equations.shunt("rfin", port + pad + injector_admittance(networks["injector_rfin_s"], omega))
     equations.shunt("rfin", 1 / coil_impedance(omega, coils["input"]) + 1j * omega * coils["input"]["end_f"])
 
-    # common gate, its gate on the VG1 bypass
+    # common gate, its gate on the VG1 bypass through the drawn gate resistance
     equations.shunt("vg1", 1 / complex_value(gates["gate1_ohm"]))
-    equations.device(("d1", "vg1", "rfin"), device_admittance(omega, p["m1"]))
+    equations.branch("vg1", "gate1", 1 / resistors["gate1_drawn"]["ohm"])
+    equations.device(("d1", "gate1", "rfin"), device_admittance(omega, p["m1"]))
 
     # interstage tank from d1 to the middle node, with the coil's and the poly's end capacitance
     interstage, loading = coils["interstage"], resistors["interstage"]
@@ -265,7 +266,8 @@ def stack_equations(omega, p, port_ohms=PORT_OHMS, gates=None):
 
     # middle node bypass, which is also M2's source degeneration
     equations.shunt("mid", 1j * omega * capacitors["bypass_f"])
-    equations.device(("d2", "g2", "mid"), device_admittance(omega, p["m2"]))
+    equations.branch("g2", "gate2", 1 / resistors["gate2_drawn"]["ohm"])
+    equations.device(("d2", "gate2", "mid"), device_admittance(omega, p["m2"]))
 
     # load tank from VDD
     equations.shunt("d2", 1 / coil_impedance(omega, coils["load"]) + 1j * omega * coils["load"]["end_f"])
@@ -317,7 +319,7 @@ def input_admittance_terms(omega, p):
         "input coil": 1 / coil_impedance(omega, input_coil) + 1j * omega * input_coil["end_f"],
         "M1 source": m1[2, 2],
         "M1 drain feedback": m1[2, 0] * drive[node["d1"]] / drive[node["rfin"]],
-        "M1 gate bypass": m1[2, 1] * drive[node["vg1"]] / drive[node["rfin"]],
+        "M1 gate bypass": m1[2, 1] * drive[node["gate1"]] / drive[node["rfin"]],
     }
 
 
@@ -355,6 +357,8 @@ def noise_sources(omega, p):
         ("interstage coil", "d1", "mid", thermal(1 / coil_impedance(omega, coils["interstage"]))),
         ("interstage resistor", "d1", "mid", thermal(1 / resistors["interstage"]["ohm"])),
         ("M2 gate resistor", "g2", "vg2", thermal(1 / resistors["gate2"]["ohm"])),
+        ("M1 gate resistance", "vg1", "gate1", thermal(1 / resistors["gate1_drawn"]["ohm"])),
+        ("M2 gate resistance", "g2", "gate2", thermal(1 / resistors["gate2_drawn"]["ohm"])),
         ("VG2 replica", "vg2", None, thermal(1 / complex_value(networks["gate2_bias_ohm"]))),
         ("VG1 bypass", "vg1", None, thermal(1 / complex_value(networks["gate1_ohm"]))),
         ("load coil", "d2", None, thermal(1 / coil_impedance(omega, coils["load"]))),
@@ -393,7 +397,7 @@ def noise_figure_db(omega, p):
 # linearity
 
 # each device's channel, drain then source, and its gate
-CHANNELS = {"m1": ("d1", "rfin", "vg1"), "m2": ("d2", "mid", "g2")}
+CHANNELS = {"m1": ("d1", "rfin", "gate1"), "m2": ("d2", "mid", "gate2")}
 
 
 def taylor_coefficients(device):

@@ -31,6 +31,8 @@ PASSIVES = (
     ("xc_out", "xm_out", "m_out_a m_out_b", "sky130_fd_pr__cap_mim_m3_1"),
     ("xc_g1", "xf_cg1", "f_vg1 0", "sky130_fd_pr__cap_mim_m3_1"),
 )
+# lna_core's plain resistors for the drawn gate resistance, which no fixture needs
+GATE_RESISTORS = (("rgate1", "gate1_drawn"), ("rgate2", "gate2_drawn"))
 # ngspice reports most failures in its log and still exits 0
 ERROR_LINE = re.compile(r"^\s*error\b|error:|fatal|timestep too small|singular matrix", re.IGNORECASE)
 
@@ -73,6 +75,28 @@ def passive_fixtures(core_text):
     return "\n".join(lines) + "\n"
 
 
+def drawn_gate_resistors(core_text):
+    """The model's entries for lna_core's gate resistors, read from their instance lines."""
+    values = {}
+    for line in core_text.splitlines():
+        words = line.split()
+        if words:
+            values[words[0].lower()] = words
+    entries = {}
+    for instance, key in GATE_RESISTORS:
+        words = values.get(instance)
+        if words is None or len(words) != 4:
+            raise SpiceDataError(f"{CORE} has no resistor {instance} of two nodes and a value")
+        try:
+            ohms = float(words[3])
+        except ValueError as error:
+            raise SpiceDataError(f"{CORE}: {instance} has the value {words[3]!r}, not a number of ohms") from error
+        if not ohms > 0:
+            raise SpiceDataError(f"{CORE}: {instance} is {ohms} ohm")
+        entries[key] = {"ohm": ohms, "end_f": 0.0}
+    return entries
+
+
 def run_deck(name, text, folder):
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
@@ -107,7 +131,9 @@ def main():
         run_deck(name, deck_text(source, header, netlist), folder)
 
     path = os.path.join(folder, PARAMETER_FILE)
-    model.save_parameters(model_blocks.block_parameters(folder, corner, temp_c, vdd), path)
+    parameters = model_blocks.block_parameters(folder, corner, temp_c, vdd)
+    parameters["resistors"].update(drawn_gate_resistors(core_text))
+    model.save_parameters(parameters, path)
     figures = model.model_figures(model.load_parameters(path))
 
     frequency, runs = sparams.read_runs(folder)

@@ -45,7 +45,8 @@ def ideal_parameters(gm1=0.02, gmb1=0.0, gm2=0.03, gds2=0.0, load_ohm=200.0):
         "m2": device(gm2, gds=gds2),
         "coils": {"input": tuned, "interstage": dict(OPEN_COIL), "load": dict(OPEN_COIL)},
         "resistors": {"interstage": {"ohm": 1000.0, "end_f": 0.0}, "load": {"ohm": load_ohm, "end_f": 0.0},
-                      "gate2": {"ohm": 10e3, "end_f": 0.0}, "output": {"ohm": 5e3, "end_f": 0.0}},
+                      "gate2": {"ohm": 10e3, "end_f": 0.0}, "output": {"ohm": 5e3, "end_f": 0.0},
+                      "gate1_drawn": {"ohm": 1e-6, "end_f": 0.0}, "gate2_drawn": {"ohm": 1e-6, "end_f": 0.0}},
         "capacitors": {"bypass_f": 1e-3, "coupling_f": 1e-12, "output_f": 1e-21},
         "networks": {"gate1_ohm": grounded, "gate2_bias_ohm": [500.0, 0.0],
                      "injector_rfin_s": [0.0, 0.0], "injector_rfout_s": [0.0, 0.0]},
@@ -128,6 +129,16 @@ def test_noise_factor_adds_its_terms():
     terms = model.noise_terms(OMEGA, parameters)
     assert model.noise_factor(OMEGA, parameters) == pytest.approx(1 + sum(terms.values()))
     assert terms["interstage resistor"] > 0
+
+
+@pytest.mark.parametrize("ohms", [2.0, 6.0])
+def test_gate_resistance_of_a_common_gate_adds_its_ratio_to_the_source(ohms):
+    # a gate noise voltage acts on M1 exactly as the source's own EMF does
+    parameters = ideal_parameters()
+    parameters["resistors"]["gate1_drawn"]["ohm"] = ohms
+    terms = model.noise_terms(OMEGA, parameters)
+    assert terms["M1 gate resistance"] == pytest.approx(ohms / 50.0, rel=1e-3)
+    assert terms["M2 gate resistance"] < 1e-6
 
 
 def test_gamma_from_the_drain_noise():
@@ -383,3 +394,18 @@ def test_passive_fixtures_copy_the_core_geometry():
     assert "xf_cg1 f_vg1 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40" in lines
     with pytest.raises(model.SpiceDataError):
         model_bench.passive_fixtures(core.replace("xc_g1", "xc_gate"))
+
+
+def test_drawn_gate_resistors_are_read_from_the_core():
+    core = "* lna_core\nrgate1 vg1 gate1 2.06\nrgate2 g2 gate2 3.5\n"
+    entries = model_bench.drawn_gate_resistors(core)
+    assert entries["gate1_drawn"]["ohm"] == pytest.approx(2.06)
+    assert entries["gate2_drawn"]["ohm"] == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("core", ["rgate1 vg1 gate1 2.06\n", "rgate1 vg1 gate1 2.06\nrgate2 g2 gate2 two\n",
+                                  "rgate1 vg1 gate1 2.06\nrgate2 g2 gate2\n",
+                                  "rgate1 vg1 gate1 2.06\nrgate2 g2 gate2 -1\n"])
+def test_a_missing_or_garbled_gate_resistor_fails(core):
+    with pytest.raises(model.SpiceDataError):
+        model_bench.drawn_gate_resistors(core)
