@@ -9,7 +9,12 @@ vm2 d2 0 0
 vg2 g2 0 0
 vs2 s2 0 0
 
-xdut d1 g1 s1 d2 g2 s2 vdd 0 rf_pair
+* replica off, every terminal at ground
+vrd2 rd2 0 0
+vrs2 rs2 0 0
+vrs1 rs1 0 0
+
+xdut d1 g1 s1 d2 g2 s2 rd2 rs2 rs1 vdd 0 rf_pair
 
 .control
 set num_threads=1

@@ -55,124 +55,226 @@ proc deep_well {x1 y1 x2 y2} {
     }
 }
 
-# RF row of 5 um fingers at 0.48 um pitch. The two end fingers are dummies tied
-# to the source. Sources are the odd stripes and drains the even ones. Drain
-# vias sit in the upper half of the row and source vias in the lower half, each
-# into its own metal2 plate.
-set pitch 0.48
+# RF rows
+# M1 and M2 each have rf_fingers active fingers of rf_finger_w. Every finger
+# has one licon at each end: min_allc 0 turns off the generator's alternating
+# heads below L = 0.26, and min_effl 0.25 stretches the pitch to 0.54 um so
+# that the 0.33 um heads keep their 0.21 um poly spacing. An L = 0.18 head
+# holds exactly one licon. lna_core's gate resistors are computed from these.
+set rf_finger_w 2.5
+set rf_fingers 64
+set rf_end_contacts 1
+set rf_contacted_ends 2
+set replica_fingers 6
+set pitch 0.54
 
 proc stripe {xc nf k} { return [expr {$xc + ($k - $nf / 2.0) * $::pitch}] }
 proc finger {xc nf k} { return [expr {$xc + ($k - ($nf - 1) / 2.0) * $::pitch}] }
 
-proc rf_row {name xc nf} {
-    device $name sky130_fd_pr__nfet_01v8 $xc 0 w 5 l 0.18 nf $nf guard 0
+# One section of an RF row, nf fingers with a dummy at each end. The left dummy
+# is tied to the source and the right one to its neighbouring stripe, which is
+# the drain when the section has an odd number of active fingers. Sources are
+# the odd stripes and drains the even ones, with the outer stripes joining
+# their dummy's side. Drain vias sit in the upper half and source vias in the
+# lower half, each into its own metal2 plate with metal3 over it. A diode
+# section joins its gate to its drain plate.
+proc rf_row {name xc nf {diode 0}} {
+    set allc [expr {$::rf_contacted_ends == 2 ? 0 : 0.26}]
+    device $name sky130_fd_pr__nfet_01v8 $xc 0 w $::rf_finger_w l 0.18 nf $nf guard 0 \
+        min_effl 0.25 min_allc $allc
     set left [stripe $xc $nf 0]
     set right [stripe $xc $nf $nf]
+    set first [finger $xc $nf 1]
+    set last [finger $xc $nf [expr {$nf - 2}]]
+
+    # dummy ties at both heads, each to its outer stripe
+    foreach side {-1 1} {
+        set y1 [expr {$side * 1.2}]
+        set y2 [expr {$side * 1.64}]
+        set y3 [expr {$side * 1.41}]
+        foreach outer [list $left $right] dummy [list [finger $xc $nf 0] [finger $xc $nf [expr {$nf - 1}]]] {
+            rect m1 [expr {$outer - 0.115}] [expr {min($y1, $y2)}] [expr {$outer + 0.115}] [expr {max($y1, $y2)}]
+            rect m1 [expr {min($outer - 0.115, $dummy - 0.145)}] [expr {min($y2, $y3)}] \
+                [expr {max($outer + 0.115, $dummy + 0.145)}] [expr {max($y2, $y3)}]
+        }
+    }
 
     # gate buses
-    # The top bus reaches metal2 only at the row end, since a metal2 strip
-    # along it would sit beside the drain plate and load the drain by its
-    # gate (d2 to g2 cost 0.9 dB of S21).
-    rect m1 [expr {$left - 0.45}] 2.66 [expr {[finger $xc $nf [expr {$nf - 3}]] + 0.145}] 2.96
-    rect m1 [expr {[finger $xc $nf 2] - 0.145}] -2.96 [expr {$right + 0.45}] -2.66
-    rect m1 [expr {$left - 0.5}] 2.66 [expr {$left - 0.1}] 3.0
-    rect m1 [expr {$right + 0.1}] -3.0 [expr {$right + 0.5}] -2.66
-    rect via1 [expr {$left - 0.43}] 2.68 [expr {$left - 0.17}] 2.94
-    rect via1 [expr {[finger $xc $nf 2] - 0.085}] -2.94 [expr {$right + 0.43}] -2.68
-    rect m2 [expr {$left - 0.45}] -2.98 [expr {$right + 0.45}] -2.64
-    rect m2 [expr {$left - 0.45}] -2.98 [expr {$left - 0.15}] 2.98
-    rect m2 [expr {$right + 0.15}] -2.98 [expr {$right + 0.45}] 2.98
-
-    # dummies
-    rect m1 [expr {$left - 0.115}] -2.96 [expr {[stripe $xc $nf 1] + 0.115}] -2.4
-    rect m1 [expr {[stripe $xc $nf [expr {$nf - 1}]] - 0.115}] 2.4 [expr {$right + 0.115}] 2.96
+    # The top bus stays on metal1 and reaches metal2 only at the section ends,
+    # since a metal2 strip along it would sit beside the drain plate and load
+    # the drain by its gate (d2 to g2 cost 0.9 dB of S21).
+    rect m1 [expr {$first - 0.145}] 1.41 [expr {$last + 0.145}] 1.86
+    rect m1 [expr {$left - 0.75}] 1.8 [expr {$right + 0.75}] 2.1
+    rect m1 [expr {$first - 0.145}] -1.86 [expr {$last + 0.145}] -1.41
+    rect m1 [expr {$left - 0.75}] -2.1 [expr {$right + 0.75}] -1.8
+    rect via1 [expr {$first - 0.115}] -1.83 [expr {$last + 0.115}] -1.44
+    rect m2 [expr {$left - 0.75}] -2.1 [expr {$right + 0.75}] -1.41
+    foreach x [list [expr {$left - 0.6}] [expr {$right + 0.6}]] {
+        rect m2 [expr {$x - 0.15}] -2.1 [expr {$x + 0.15}] 2.1
+        rect m1 [expr {$x - 0.2}] 1.75 [expr {$x + 0.2}] 2.15
+        rect m2 [expr {$x - 0.2}] 1.75 [expr {$x + 0.2}] 2.15
+        rect via1 [expr {$x - 0.13}] 1.82 [expr {$x + 0.13}] 2.08
+    }
 
     # source and drain plates
+    set sources [list 0]
+    set drains {}
     for {set k 1} {$k < $nf} {incr k} {
-        set x [stripe $xc $nf $k]
-        if {$k % 2} {
-            rect via1 [expr {$x - 0.13}] -2.4 [expr {$x + 0.13}] -0.15
-        } else {
-            rect via1 [expr {$x - 0.13}] 0.15 [expr {$x + 0.13}] 1.9
-        }
+        if {$k % 2} { lappend sources $k } else { lappend drains $k }
     }
-    set x1 [expr {[stripe $xc $nf 1] - 0.13}]
-    set x2 [expr {[stripe $xc $nf [expr {$nf - 1}]] + 0.13}]
-    rect m2 $x1 0.1 $x2 1.95
-    rect m2 $x1 -2.45 $x2 -0.1
-    rect via2 [expr {$x1 + 0.1}] 0.3 [expr {$x2 - 0.1}] 1.8
-    rect via2 [expr {$x1 + 0.1}] -2.35 [expr {$x2 - 0.1}] -0.3
+    if {$nf % 2} { lappend drains $nf } else { lappend sources $nf }
+    foreach k $sources {
+        set x [stripe $xc $nf $k]
+        rect m1 [expr {$x - 0.13}] -1.11 [expr {$x + 0.13}] -0.1
+        rect via1 [expr {$x - 0.13}] -1.06 [expr {$x + 0.13}] -0.15
+    }
+    foreach k $drains {
+        set x [stripe $xc $nf $k]
+        rect m1 [expr {$x - 0.13}] 0.1 [expr {$x + 0.13}] 1.11
+        rect via1 [expr {$x - 0.13}] 0.15 [expr {$x + 0.13}] 1.06
+    }
+    set x1 [expr {[stripe $xc $nf [lindex $sources 0]] - 0.13}]
+    set x2 [expr {[stripe $xc $nf [lindex $sources end]] + 0.13}]
+    rect m2 $x1 -1.11 $x2 -0.1
+    rect via2 [expr {$x1 + 0.1}] -0.91 [expr {$x2 - 0.1}] -0.3
+    set x1 [expr {[stripe $xc $nf [lindex $drains 0]] - 0.13}]
+    set x2 [expr {[stripe $xc $nf [lindex $drains end]] + 0.13}]
+    rect m2 $x1 0.1 $x2 1.11
+    rect via2 [expr {$x1 + 0.1}] 0.3 [expr {$x2 - 0.1}] 0.91
+    if {$diode} {
+        rect m2 [expr {$left - 0.75}] 0.1 $x1 1.11
+    }
+    rect m3 [expr {$left - 0.13}] -1.7 [expr {$right + 0.13}] -0.25
+    rect m3 [expr {$left - 0.13}] 0.25 [expr {$right + 0.13}] 1.7
 }
 
+# Electromigration
+# The SKY130 technology LEF gives average DC limits at Tj = 90 C of 2.8 mA/um
+# for met1 and met2, 6.8 mA/um for met3 and met4, and 0.29, 0.48 and 0.48 mA a
+# cut for via, via2 and via3. Black's law with n = 2 and Ea = 0.9 eV takes them
+# to a third at 120 C: 0.93 and 2.27 mA/um, 0.097 and 0.16 mA a cut. The stack
+# carries up to 4.5 mA, 2.25 mA in each half of M1 and each side of M2, so each
+# half's metal3 strap and band is 1.2 um wide or more (2.7 mA) and the port is
+# taken at the middle of its band.
 proc rf_pair {} {
-    set m1_nf 18
-    set m2_nf 34
-    set m1_x 18.2
-    set ring_y 3.8
-    set m1_ring [expr {$m1_nf * $::pitch + 2.4}]
-    set m2_ring [expr {$m2_nf * $::pitch + 2.4}]
+    set gap 2.8
+    set ring_y 2.75
+    set m2_nf [expr {$::rf_fingers + 2}]
+    set m1_nf [expr {$::rf_fingers / 2 + 2}]
+    set rep_nf [expr {$::replica_fingers / 2 + 2}]
+    set m2_half [expr {$m2_nf * $::pitch / 2.0}]
+    set m1_half [expr {$m1_nf * $::pitch / 2.0}]
+    set rep_half [expr {$rep_nf * $::pitch / 2.0}]
 
-    # M1 halves either side of M2's well
-    foreach side {-1 1} half {m1a m1b} {
-        set xc [expr {$side * $m1_x}]
-        rf_row $half $xc $m1_nf
-        ring $xc 0 $m1_ring [expr {2 * $ring_y}]
-        set x1 [expr {[stripe $xc $m1_nf 1] - 0.13}]
-        set x2 [expr {[stripe $xc $m1_nf [expr {$m1_nf - 1}]] + 0.13}]
-        # source straight down and drain down past the outer end, both on metal3
-        set ring_side [expr {$xc + $side * $m1_ring / 2.0}]
-        set strap [expr {$ring_side - $side * 0.17}]
-        rect m3 $x1 -7.4 $x2 -0.25
-        if {$side < 0} {
-            rect m3 $strap 0.25 $x2 2.0
-            rect m3 $strap -9.1 [expr {$strap + 0.55}] 2.0
-        } else {
-            rect m3 $x1 0.25 $strap 2.0
-            rect m3 [expr {$strap - 0.55}] -9.1 $strap 2.0
-        }
-        # gate down on metal2
-        set left [stripe $xc $m1_nf 0]
-        set right [stripe $xc $m1_nf $m1_nf]
-        rect m2 [expr {$left - 0.45}] -5.0 [expr {$left - 0.15}] -2.9
-        rect m2 [expr {$right + 0.15}] -5.0 [expr {$right + 0.45}] -2.9
-        # substrate ring down to the vss strap
-        rect m1 [expr {$ring_side - 0.145}] -10.2 [expr {$ring_side + 0.145}] -3.0
-    }
-
-    # M2 in its isolated p-well, body tied to s2 through the end stripes
+    # M2 and its replica copies at both ends, in one isolated p-well
     rf_row m2 0 $m2_nf
-    ring 0 0 $m2_ring [expr {2 * $ring_y}]
-    set half [expr {$m2_ring / 2.0}]
-    rect m1 [expr {-$half}] -1.0 [stripe 0 $m2_nf 0] 1.0
-    rect m1 [stripe 0 $m2_nf $m2_nf] -1.0 $half 1.0
-    set well_x [expr {$half + 1.65}]
+    set rep2_x [expr {$m2_half + $gap + $rep_half}]
+    rf_row r2a [expr {-$rep2_x}] $rep_nf 1
+    rf_row r2b $rep2_x $rep_nf 1
+    set m2_edge [expr {$rep2_x + $rep_half}]
+    ring 0 0 [expr {2 * ($m2_edge + 1.2)}] [expr {2 * $ring_y}]
+    set well_x [expr {$m2_edge + 1.2 + 1.65}]
     set well_y [expr {$ring_y + 1.65}]
     deep_well [expr {-$well_x}] [expr {-$well_y}] $well_x $well_y
 
-    # M2 drain straight up and source up past both ends, both on metal3
-    set x1 [expr {[stripe 0 $m2_nf 1] - 0.13}]
-    set x2 [expr {[stripe 0 $m2_nf [expr {$m2_nf - 1}]] + 0.13}]
-    rect m3 [expr {$x1 - 1.9}] -2.45 [expr {$x2 + 1.9}] -0.25
-    rect m3 [expr {$x1 - 1.9}] -2.45 [expr {$x1 - 0.4}] 9.5
-    rect m3 [expr {$x2 + 0.4}] -2.45 [expr {$x2 + 1.9}] 9.5
-    pin s2 m3 [expr {$x1 - 1.9}] 8.5 [expr {$x2 + 1.9}] 9.5
-    rect m3 $x1 0.25 $x2 2.0
-    pin d2 m3 -3.0 0.25 3.0 8.0
-    set left [stripe 0 $m2_nf 0]
-    set right [stripe 0 $m2_nf $m2_nf]
-    rect m2 [expr {$right + 0.15}] 2.9 [expr {$right + 0.45}] 7.0
-    pin g2 m2 [expr {$left - 0.45}] 2.9 [expr {$left - 0.15}] 7.0
+    # M1 halves either side of M2's well, each with its replica copy at the
+    # inner end
+    set ring_inner [expr {$well_x + 1.67}]
+    set rep1_x [expr {$ring_inner + 1.2 + $rep_half}]
+    set m1_x [expr {$rep1_x + $rep_half + $gap + $m1_half}]
+    set ring_outer [expr {$m1_x + $m1_half + 1.2}]
+    set ring_x [expr {($ring_inner + $ring_outer) / 2.0}]
+    foreach side {-1 1} half {m1a m1b} copy {r1a r1b} {
+        rf_row $half [expr {$side * $m1_x}] $m1_nf
+        rf_row $copy [expr {$side * $rep1_x}] $rep_nf
+        ring [expr {$side * $ring_x}] 0 [expr {$ring_outer - $ring_inner}] [expr {2 * $ring_y}]
+    }
 
-    # M1 buses under the row
-    set west [expr {-$m1_x - $m1_nf * $::pitch / 2.0 - 0.45}]
-    set east [expr {-$west}]
-    pin g1 m2 $west -5.0 $east -4.4
-    set x1 [expr {[stripe -$m1_x $m1_nf 1] - 0.13}]
-    pin s1 m3 $x1 -7.4 [expr {-$x1}] -5.4
-    set strap [expr {-$m1_x - $m1_ring / 2.0 + 0.17}]
-    pin d1 m3 $strap -9.1 [expr {-$strap}] -7.9
-    set x [expr {$m1_x + $m1_ring / 2.0 + 0.145}]
-    pin vss m1 [expr {-$x}] -10.2 $x -9.6
+    # horizontal bands below the rows
+    set g1_band {-3.95 -3.45}
+    set rs2_band {-4.6 -4.1}
+    set rs1_band {-5.5 -5.0}
+    set s1_band {-7.2 -6.0}
+    set d1_band {-9.0 -7.8}
+    set vss_band {-10.0 -9.4}
+
+    foreach side {-1 1} {
+        # gates down on metal2, main and replica sections
+        foreach xc [list [expr {$side * $m1_x}] [expr {$side * $rep1_x}]] nf [list $m1_nf $rep_nf] {
+            foreach x [list [expr {[stripe $xc $nf 0] - 0.6}] [expr {[stripe $xc $nf $nf] + 0.6}]] {
+                rect m2 [expr {$x - 0.15}] [lindex $g1_band 0] [expr {$x + 0.15}] -2.0
+            }
+        }
+
+        # M1 source straight down, drain out past the outer end and down
+        set x1 [expr {$side * $m1_x - $m1_half - 0.13}]
+        set x2 [expr {$side * $m1_x + $m1_half + 0.13}]
+        rect m3 $x1 [lindex $s1_band 0] $x2 -0.25
+        set strap [expr {$side * ($m1_x + $m1_half + 0.53)}]
+        set outer [expr {$strap + $side * 1.2}]
+        rect m3 [expr {min($x1, $outer)}] 0.25 [expr {max($x2, $outer)}] 1.7
+        rect m3 [expr {min($strap, $outer)}] [lindex $d1_band 0] [expr {max($strap, $outer)}] 1.7
+
+        # replica M1 source down to its band
+        set x1 [expr {$side * $rep1_x - $rep_half - 0.13}]
+        set x2 [expr {$side * $rep1_x + $rep_half + 0.13}]
+        rect m3 $x1 [lindex $rs1_band 0] $x2 -0.25
+
+        # replica middle node: M1 copy's drain to M2 copy's source between the
+        # rings, then down to its band
+        set jog [expr {$side * ($well_x + 0.45)}]
+        set inner [expr {$side * ($rep2_x - $rep_half - 0.13)}]
+        rect m3 [expr {min($jog, $x1, $x2)}] 0.25 [expr {max($jog, $x1, $x2)}] 1.7
+        rect m3 [expr {min($jog, $inner)}] -1.7 [expr {max($jog, $inner)}] -0.25
+        rect m3 [expr {$jog - 0.3}] [lindex $rs2_band 0] [expr {$jog + 0.3}] 1.7
+
+        # substrate ring down to the vss band
+        set x [expr {$side * $ring_outer}]
+        rect m1 [expr {$x - 0.145}] [lindex $vss_band 0] [expr {$x + 0.145}] -2.6
+    }
+
+    # M1 ports
+    set west [expr {-$m1_x - $m1_half - 0.75}]
+    pin g1 m2 $west [lindex $g1_band 0] [expr {-$west}] [lindex $g1_band 1]
+    set x [expr {$rep1_x + $rep_half + 0.13}]
+    pin rs1 m3 [expr {-$x}] [lindex $rs1_band 0] $x [lindex $rs1_band 1]
+    set x [expr {$well_x + 0.75}]
+    pin rs2 m3 [expr {-$x}] [lindex $rs2_band 0] $x [lindex $rs2_band 1]
+    set x [expr {$m1_x + $m1_half + 0.13}]
+    pin s1 m3 [expr {-$x}] [lindex $s1_band 0] $x [lindex $s1_band 1]
+    set x [expr {$m1_x + $m1_half + 1.73}]
+    pin d1 m3 [expr {-$x}] [lindex $d1_band 0] $x [lindex $d1_band 1]
+    set x [expr {$ring_outer + 0.145}]
+    pin vss m1 [expr {-$x}] [lindex $vss_band 0] $x [lindex $vss_band 1]
+
+    # M2 source up between M2 and its copies, with the p-well tied to it where
+    # it crosses the ring
+    set strap_in [expr {$m2_half + 0.53}]
+    set strap_out [expr {$m2_half + $gap - 0.53}]
+    rect m3 [expr {-$strap_out}] -1.7 $strap_out -0.25
+    foreach side {-1 1} {
+        set x1 [expr {$side * $strap_in}]
+        set x2 [expr {$side * $strap_out}]
+        rect m3 [expr {min($x1, $x2)}] -1.7 [expr {max($x1, $x2)}] 8.7
+        set x [expr {$side * ($m2_half + $gap / 2.0)}]
+        rect mcon [expr {$x - 0.085}] [expr {$ring_y - 0.085}] [expr {$x + 0.085}] [expr {$ring_y + 0.085}]
+        stack $x $ring_y 1 3
+    }
+    pin s2 m3 [expr {-$strap_out}] 7.5 $strap_out 8.7
+
+    # M2 drain straight up, gate up from the left end
+    pin d2 m3 -3.0 0.25 3.0 7.0
+    set x [expr {[stripe 0 $m2_nf 0] - 0.6}]
+    pin g2 m2 [expr {$x - 0.15}] 2.0 [expr {$x + 0.15}] 7.0
+
+    # replica M2 drain and gate up to their band
+    set x1 [expr {$rep2_x - $rep_half - 0.13}]
+    set x2 [expr {$rep2_x + $rep_half + 0.13}]
+    foreach side {-1 1} {
+        rect m3 [expr {min($side * $x1, $side * $x2)}] 1.7 [expr {max($side * $x1, $side * $x2)}] 9.7
+    }
+    pin rd2 m3 [expr {-$x2}] 9.2 $x2 10.4
+
     box values [i [expr {-$well_x - 0.145}]] [i -1] [i [expr {-$well_x + 0.085}]] [i 1]
     label vdd c m1
 }
