@@ -191,7 +191,7 @@ proc rf_pair {} {
     }
 
     # horizontal bands below the rows
-    set g1_band {-3.95 -3.45}
+    set g1_band {-4.45 -3.45}
     set rs2_band {-4.6 -4.1}
     set rs1_band {-5.5 -5.0}
     set s1_band {-7.2 -6.0}
@@ -234,8 +234,15 @@ proc rf_pair {} {
     }
 
     # M1 ports
+    # The gate band is doubled on metal4 from the middle, where the port is
+    # taken, to each half. Its joins sit where no metal3 passes.
     set west [expr {-$m1_x - $m1_half - 0.75}]
     pin g1 m2 $west [lindex $g1_band 0] [expr {-$west}] [lindex $g1_band 1]
+    rect m4 [expr {$west - 1.2}] -5.0 [expr {1.2 - $west}] -3.2
+    foreach x [list [expr {$well_x + 1.47}] [expr {$rep1_x + $rep_half + $gap / 2.0}]] {
+        stack $x -3.95 2 4
+        stack [expr {-$x}] -3.95 2 4
+    }
     set x [expr {$rep1_x + $rep_half + 0.13}]
     pin rs1 m3 [expr {-$x}] [lindex $rs1_band 0] $x [lindex $rs1_band 1]
     set x [expr {$well_x + 0.75}]
@@ -266,6 +273,7 @@ proc rf_pair {} {
     pin d2 m3 -3.0 0.25 3.0 7.0
     set x [expr {[stripe 0 $m2_nf 0] - 0.6}]
     pin g2 m2 [expr {$x - 0.15}] 2.0 [expr {$x + 0.15}] 7.0
+    rect m2 [expr {$x - 0.15}] 2.15 [expr {0.15 - $x}] 2.45
 
     # replica M2 drain and gate up to their band
     set x1 [expr {$rep2_x - $rep_half - 0.13}]
