@@ -34,7 +34,7 @@ vf_d2 f_d2 0 1.8
 vf_g2 f_g2 0 1.5
 vf_s2 f_s2 0 0.7
 vf_vdd f_vdd 0 {vdd}
-xf_pair f_d1 f_g1 f_s1 f_d2 f_g2 f_s2 f_vdd 0 rf_pair
+xf_pair f_d1 f_g1 f_s1 f_d2 f_g2 f_s2 f_s2 f_s2 f_s2 f_vdd 0 rf_pair
 
 * drain currents as voltages, for .noise
 hf_noise1 f_noise1 0 vf_d1 1
@@ -42,7 +42,8 @@ hf_noise2 f_noise2 0 vf_d2 1
 
 * gate networks: ztc_bias with the replica and M1's gate bypass, without M1
 xf_bias vref f_vg1 f_vdb vdd 0 vdd 0 ztc_bias
-xf_replica f_vg1 f_vg2 vdd 0 vdd 0 replica_mirror
+xf_replica f_vg2 f_rmid f_rsource vdd 0 vdd 0 replica_mirror
+xf_replica_pair f_vg1 f_vg1 f_vg1 f_rmid f_rmid f_rmid f_vg2 f_rmid f_rsource vdd 0 rf_pair
 if_vg1 0 f_vg1 dc 0 ac 0
 if_vg2 0 f_vg2 dc 0 ac 0
 

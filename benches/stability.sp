@@ -18,8 +18,8 @@ vinject inject 0 dc 0 ac 1
 * load on the open loop, as in front_end
 xm_vg1_off vg1_open en_b_open 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_vg1 vg1_open 0 30f
-xreplica_open vg1_open vg2_open en_open en_b_open vdd_open 0 replica_mirror
-xcore_open rfin_open rfout_open vg1_open vg2_open vdd_open 0 lna_core
+xreplica_open vg2_open mid_open source_open en_open en_b_open vdd_open 0 replica_mirror
+xcore_open rfin_open rfout_open vg1_open vg2_open mid_open source_open vdd_open 0 lna_core
 crf_open rfin_open rfin_open_s 20p
 rrf_open rfin_open_s 0 50
 cout_open rfout_open rfout_open_s 20p

@@ -27,13 +27,15 @@ rdetref detref 0 10meg
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
 * M1 alone, with a copy of lna_core's input coil under its source
-xchar_m1 char_d1 char_g1 char_s1 0 0 0 vdd 0 rf_pair
+* The replica copies are off: no drain voltage on the M1 copy, and the M2 copy
+* with every terminal on its p-well.
+xchar_m1 char_d1 char_g1 char_s1 0 0 0 0 0 0 vdd 0 rf_pair
 xchar_coil char_s1 0 0 coil ind=8.9n
 vchar_d1 char_d1 0 0.7
 vchar_g1 char_g1 0 0.9
 
 * M2 alone
-xchar_m2 0 0 0 char_d2 char_g2 char_s2 vdd 0 rf_pair
+xchar_m2 0 0 0 char_d2 char_g2 char_s2 char_s2 char_s2 0 vdd 0 rf_pair
 vchar_d2 char_d2 0 1.8
 vchar_s2 char_s2 0 0.7
 vchar_g2 char_g2 char_s2 0.85
@@ -53,6 +55,15 @@ let vmid = v(xdut.xcore.mid)
 let vd2 = v(xdut.xcore.d2)
 echo "vg1 vgs1 vgs2 vd1 vmid vd2" > ztc_bias.txt
 echo "$&vg1 $&vgs1 $&vgs2 $&vd1 $&vmid $&vd2" >> ztc_bias.txt
+
+* core stack current over the replica's, through the input coil and the
+* replica's enable switch
+let core_ma = 1e3 * @r.xdut.xcore.xl_in.rseries[i]
+let replica_ma = 1e3 * @m.xdut.xreplica.xm_switch.msky130_fd_pr__nfet_01v8[id]
+let replica_ratio = core_ma / replica_ma
+echo "core_ma = $&core_ma"
+echo "replica_ma = $&replica_ma"
+echo "replica_ratio = $&replica_ratio"
 
 * the fixtures take the drain and source voltages of the circuit
 alter vchar_d1 dc = $&vd1

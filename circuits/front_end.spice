@@ -6,10 +6,10 @@ xcontrol test en core_en core_en_b det_en det_en_b sel_a sel_a_b sel_b sel_b_b v
 
 * bias
 xbias vref vg1 vdb core_en core_en_b vdd vss ztc_bias
-xreplica vg1 vg2 core_en core_en_b vdd vss replica_mirror
+xreplica vg2 replica_mid replica_source core_en core_en_b vdd vss replica_mirror
 
 * signal path
-xcore rfin rfout vg1 vg2 vdd vss lna_core
+xcore rfin rfout vg1 vg2 replica_mid replica_source vdd vss lna_core
 
 * test paths and detector
 xinject tone rfin rfout din sel_a sel_a_b sel_b sel_b_b vdd vss tone_injector
