@@ -1,21 +1,26 @@
 * lna_core: stacked common-gate and common-source LNA with its coils
-.subckt lna_core rfin rfout vg1 vg2 vdd vss
+.subckt lna_core rfin rfout vg1 vg2 replica_mid replica_source vdd vss
 
 * input match
 * The coil's DC resistance carries the whole stack current, so it also sets
 * part of M1's bias. The 150 fF pad on rfin is tuned out by this coil.
 xl_in rfin vss vss coil ind=8.9n
 
-* rf pair
-xpair d1 gate1 rfin d2 gate2 mid vdd vss rf_pair
+* rf pair with the replica copies
+* vg2 is the replica M2's diode node, so the copies' drain, middle node and
+* source leave through vg2, replica_mid and replica_source.
+xpair d1 gate1 rfin d2 gate2 mid vg2 replica_mid replica_source vdd vss rf_pair
 xc_g1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * drawn gate resistance
-* Neither the kit's model nor the extraction has it. 64 fingers of 2.5 um,
-* each with one licon (152 ohm) at both ends and L = 0.18 poly at 48.2 ohm
-* per square: 76 + 48.2 * (2.5 / 0.18) / 12 = 131.8 ohm a finger.
-rgate1 vg1 gate1 2.06
-rgate2 g2 gate2 2.06
+* Neither the kit's model nor the extraction has it. 64 fingers of 2.5 um
+* with L = 0.18, each with one licon (152 ohm) and one mcon (9.3 ohm) at both
+* ends, 0.85 squares of head and stem poly at each end and 13.9 squares over
+* the channel at 48.2 ohm per square: 202.4 / 2 + 669.4 / 12 = 157.0 ohm a
+* finger. The test of frontend/gate_resistance.py recomputes it from
+* layout/core.tcl.
+rgate1 vg1 gate1 2.45
+rgate2 g2 gate2 2.45
 
 * interstage tank, about 7 kohm of poly across the coil
 * The coil is tuned with the drawn rf_pair's drain capacitance, which puts
