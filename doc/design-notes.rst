@@ -10,8 +10,10 @@ named. Figures are from the schematic unless they are marked extracted.
 Choice of bias
 --------------
 
-M1 and M2 are nfet_01v8 with L = 0.18 um, 32 fingers of 5 um each, and run at
-the same current density. M2 sits in an isolated p-well tied to its source.
+M1 and M2 are nfet_01v8 with L = 0.18 um and run at the same current density.
+This section was worked with 32 fingers of 5 um each. The drawn 2.5 um
+fingers moved both devices' points up (Drawn core, Narrow fingers move the
+bias). M2 sits in an isolated p-well tied to its source.
 The ztc bench finds each device's ZTC point for drain current and for
 transconductance as the crossing of its -20 C and 120 C curves. M1 is swept in
 applied gate voltage with a copy of the 8.9 nH input coil in its source leg,
@@ -296,7 +298,7 @@ configuration of kind analog with one row on that leaf alone, which the
 =============  ================  ===========  ===================================
 Leaf           Size or area      Wiring (fF)  Row of its own configuration
 =============  ================  ===========  ===================================
-rf_pair        47.86 x 19.70 um  198.4        gm1 at its bias, at least 30 mS
+rf_pair        109.7 x 20.4 um   404.8        gm1 at its bias, at least 30 mS
 bias_ota       29.80 x 38.71 um  120.9        offset from the tap, at most 5 mV
 injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
 envelope_det.  5835 um2                       centre reading, at least 5 mV
@@ -304,12 +306,11 @@ envelope_det.  5835 um2                       centre reading, at least 5 mV
 
 (``signoff run signoff/LEAF.toml``.) M2's
 isolated p-well can't share a well with M1, so the two can't be interdigitated
-finger by finger. M1 is split into two rows of 16 fingers, one on each side of
-M2's deep n-well, and M2 has 32 fingers, so the two centroids coincide. Each
-row has a dummy finger at each end tied to that device's source. M1's nets
-leave below the rows and M2's above them, so no M1 net crosses M2. In
-bias_ota the input pair is one lvt row laid out inn inn inp inn inn, and the
-mirror load load diode load load, each with its odd device in the centre.
+finger by finger. M1 is split into two rows of 32 fingers, one on each side of
+M2's deep n-well, and M2 is one row of 64, so the two centroids coincide. M1's
+nets leave below the rows and M2's above them, so no M1 net crosses M2.
+In bias_ota the input pair is one lvt row laid out inn inn inp inn inn, and
+the mirror load load diode load load, each with its odd device in the centre.
 
 Drain coupled to gate in rf_pair
   The first extraction gave 12.27 dB of S21 at tt against 14.17 dB on the
@@ -334,6 +335,126 @@ Interstage retuned for the drawn pair
   11.14, 15.67 and 18.37 dB at tt, slow_hot, slow_cold and fast_cold, worst
   S22 -14.5 dB, noise figure 2.84 dB at tt and 4.57 dB at slow_hot, least mu
   1.050, and the gain change at tt 2.19 dB.
+
+Short gate fingers and drawn replica copies
+  A 5 um finger of L = 0.18 contacted at one end is about 450 ohm, and the
+  first drawing gave each device 16 to 19 ohm of gate that no bench saw. M1
+  and M2 are now 64 fingers of 2.5 um each, with one licon at both ends of
+  every finger. The kit's generator alternates the heads below L = 0.26
+  because a 0.33 um head at the 0.48 um pitch leaves only 0.15 um of poly
+  spacing. With ``min_allc 0`` it draws both heads, and ``min_effl 0.25``
+  stretches the pitch to 0.54 um, which restores the 0.21 um spacing at the
+  cost of 0.06 um more diffusion per stripe. Both DRC decks accept it as
+  drawn by the generator. The replica copies are 3-finger sections of the
+  same rows with their own end dummies, at the inner end of each M1 row and
+  at each end of M2's row, so every copy sits in the environment of its
+  device and the centroids stay at the cell's centre.
+
+  ==========================  ==============================================
+  rf_pair, commit 1885397     Value
+  ==========================  ==============================================
+  M1, M2                      64 fingers of 2.5 um, L = 0.18, pitch 0.54 um
+  Replica copies              6 fingers of each, ratio 64/6 = 10.67
+  Gate resistance             2.45 ohm a device (157.0 ohm a finger)
+  M1's gate band              m2 of 1.0 um, doubled by m4 of 1.8 um
+  Stack straps and bands      metal3, 1.2 um or more for each half
+  Vias                        3 via cuts a stripe, 84 via2 cuts under d2
+  Size, wiring                109.7 x 20.4 um, 404.8 fF
+  ==========================  ==============================================
+
+  The finger resistance is a licon (152 ohm) and an mcon (9.3 ohm) at each
+  end, 0.85 squares of head and stem poly at each end and 13.9 squares over
+  the channel at 48.2 ohm per square, (202.4 / 2) + 669.4 / 12 = 157.0 ohm,
+  or 2.45 ohm for 64 fingers (Magic's sky130A.tech extract section).
+  ``frontend/gate_resistance.py`` recomputes it from the finger settings of
+  layout/core.tcl and its test fails when lna_core's rgate1 and rgate2
+  differ by more than 0.01 ohm. The metal that feeds the heads is not in the
+  figure. Each row's two buses are joined at both ends, which leaves about
+  0.2 ohm on M2, and M1's gate band reaches each half over 25 to 50 um, about
+  0.5 ohm more if the port is taken at the middle (estimates from the sheet
+  resistances, not simulated).
+
+  The straps are sized from the average DC limits of the SKY130 technology
+  LEF (layers met1 to via3, DCCURRENTDENSITY, given at Tj = 90 C): 2.8 mA/um
+  for met1 and met2, 6.8 mA/um for met3, 0.29 mA a via and 0.48 mA a via2.
+  Black's law with a current exponent of 2 and 0.9 eV takes them to a third
+  at 120 C (0.93 and 2.27 mA/um, 0.097 and 0.16 mA a cut), which is our
+  assumption, since no derating is published with them. The stack carries
+  up to 4.5 mA, 2.25 mA in each half of M1 and each side of M2, so every
+  metal3 strap and band of d1, s1, d2 and s2 is 1.2 um wide or more (2.7 mA)
+  and each port is taken at the middle of its band. The d1 strap was
+  0.55 um of met3 for about 1.75 mA before, 3.2 mA/um. Each drain or source
+  stripe carries two fingers, 0.14 mA, through three via cuts (0.29 mA), and
+  M2's drain plate reaches metal3 through 84 via2 cuts, 54 uA each.
+
+  The replica's current against the core's stack current, from the
+  operating point of the ztc bench on the extracted pair (commit 1885397):
+
+  ==========  =============  ================  =====
+  Corner      Core (mA)      Replica (mA)      Ratio
+  ==========  =============  ================  =====
+  tt          3.630          0.3396            10.69
+  slow_hot    3.321          0.3048            10.89
+  slow_cold   2.284          0.2063            11.07
+  fast_cold   4.844          0.4912            9.86
+  ==========  =============  ================  =====
+
+  The ratio spans 9.86 to 11.07 over the corners against 10.67 drawn, and
+  its cause was not separated. Note that the core draws 4.84 mA at
+  fast_cold, above the 4.5 mA the straps were sized for, which their
+  2.7 mA a half still covers.
+
+Narrow fingers move the bias
+  On the extracted pair of commit 1885397 gm1 at VG1 = 0.897 V is 29.80 mS
+  at slow_hot against the 30 mS of rf_pair's own row (34.07 mS at tt, 44.56
+  at fast_cold), where the 5 um fingers gave 33.27 mS. The kit's model gives
+  a 2.5 um finger about 10% less gm at the same gate voltage: 64 separate
+  2.5 um fingers in a scratch schematic read the same 29.80 mS, 64 of 2.6 um
+  31.14 mS, and 66 of 2.5 um 30.74 mS (rf_pair_gm bench, slow_hot). The ZTC
+  points move up with it. The ztc bench at tt puts M1's between 0.828 and
+  1.015 V and M2's between 0.861 and 1.066 V, so VGS2 = 0.850 V sits 10.7 mV
+  below M2's window while M1 has 65.7 mV, and the supply current now moves
+  29.3% over temperature against 15% (tempco bench). At slow_hot M2 is
+  50.1 mV outside, and at slow_cold 28.0 mV. S21 falls by 1.3 to 2.7 dB,
+  and the gain peak moves from 2.42 to 2.34 GHz at tt: d1 carries 68.7 fF of
+  wiring against 50.7 fF, and d2 to g2 is 10.6 fF against 4.7 fF. The
+  figures below are from ``signoff sim`` on the extracted leaves, before on
+  commit 3a2df45 (5 um fingers) and after on commit 1885397.
+
+  =========================  =====  ========  =========  =========
+  Extracted pair             tt     slow_hot  slow_cold  fast_cold
+  =========================  =====  ========  =========  =========
+  S21 at 2.45 GHz (dB)       13.18  9.74      13.13      15.54
+  S21 before (dB)            15.33  11.07     15.61      18.25
+  S21 peak (GHz)             2.34   2.35      2.27       2.35
+  S21 peak before (GHz)      2.42   2.45      2.37       2.39
+  Worst noise figure (dB)    3.09   4.81      3.08       2.03
+  Worst S11 (dB)             -17.0  -20.1     -18.6      -11.6
+  Worst S22 (dB)             -16.1  -16.1     -16.6      -14.6
+  =========================  =====  ========  =========  =========
+
+  At tt the tempco bench gives a gain change of 1.59 dB and a supply
+  current change of 29.3%, the supply bench 7.29 mW, and the ztc margins
+  are 65.7 mV for M1 and -10.7 mV for M2 (35.5 mV each before). These are
+  listed in ``signoff/pending``. Not fixed yet. From the windows above, the
+  bias tap would have to rise by about 45 mV to centre both again, which
+  changes the current, the gain and the power, while the output match is
+  being redesigned at the same time.
+
+Isolated p-well left floating
+  The first LVS of the redrawn pair found M2's p-well as a net of its own.
+  The kit's guard ring has only local interconnect on its top side, and the
+  via stack that ties the well to s2 there stood on it without an mcon. An
+  mcon under each stack fixed it.
+
+Via enclosures at the short rows
+  Magic reported 1288 via1 enclosure errors (via.5a, via.4a) where the
+  0.26 um via1 of a drain or source sits on the generator's 0.23 um stripe,
+  and KLayout 14 via.5a and 13 m2.5 errors at the 0.3 um via1 that joins a
+  row's top gate bus to its end strap. A 0.26 um metal1 patch over each
+  stripe via and 0.4 um pads around the end vias cleared both, and a metal2
+  strap that joins M2's gate buses above the row was moved onto those pads
+  after it came within 0.1 um of them.
 
 injector_caps
   The 28 MIM units of 4 x 4 um sit in a 7 by 4 common-centroid array inside
