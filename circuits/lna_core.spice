@@ -23,8 +23,9 @@ rgate1 vg1 gate1 2.45
 rgate2 g2 gate2 2.45
 
 * interstage tank, about 7 kohm of poly across the coil
-* The coil is tuned with the drawn rf_pair's drain capacitance, which puts
-* the gain peak at 2.42 GHz at tt and 2.45 GHz at slow_hot.
+* The coil was tuned with the first drawn rf_pair's drain capacitance, which
+* put the gain peak at 2.42 GHz at tt. The redrawn pair with 2.5 um fingers
+* carries more on d1 and moves it to 2.34 GHz (Design notes, Drawn core).
 xl_mid d1 mid vss coil ind=13.3n
 xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=30
 * 3.1 pF leaves 21 ohm under M2's source. The degeneration flattens M2's gm
