@@ -1,0 +1,356 @@
+"""Magic's extracted leaf netlist with every junction set to the drawn diffusion.
+
+Magic can put a node's whole source or drain diffusion on one device and then
+count the same diffusion again finger by finger, so a net may carry up to twice
+its drawn junction. We measure the diffusion of each labelled net in the GDS
+and share it among the MOSFET terminals on that net in proportion to their
+width. Every other line of the netlist, capacitors included, is kept as it is.
+
+Usage: python -m frontend.junctions LAYOUT.gds EXTRACTED.spice OUT.spice
+
+Run it with a Python that has the klayout module ($PYTHON_EXE).
+"""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+MOSFET = re.compile(r"^sky130_fd_pr__(?:special_|esd_)?([np])fet_\w+$", re.IGNORECASE)
+NO_DIFFUSION = re.compile(
+    r"^sky130_fd_pr__(?:cap_mim_m3_[12]|cap_vpp_\w+|res_(?:x?high|generic)_po\w*|res_generic_m\d)$",
+    re.IGNORECASE)
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
+
+# sky130 GDS layers (layer, datatype)
+DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+METALS = [(68, 20), (69, 20), (70, 20), (71, 20), (72, 20)]
+VIAS = [(68, 44), (69, 44), (70, 44), (71, 44)]
+CAPM, CAPM2 = (89, 44), (97, 44)
+TEXT_PURPOSES = (5, 16)
+
+
+class JunctionError(Exception):
+    pass
+
+
+@dataclass
+class Terminal:
+    line: int
+    side: str
+    net: str
+    bulk: str
+    polarity: str
+    width: float
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+# netlist
+
+def logical_lines(text):
+    """Physical lines joined at '+' continuations, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines()):
+        if raw.startswith("+") and lines:
+            lines[-1][1] += " " + raw[1:].strip()
+        else:
+            lines.append([number, raw])
+    return lines
+
+
+def parse_instance(line):
+    tokens = line.split()
+    first_param = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+    if first_param < 3:
+        raise JunctionError(f"can't read the instance '{line}'")
+    params = {}
+    for token in tokens[first_param:]:
+        key, _, value = token.partition("=")
+        if not key or not value:
+            raise JunctionError(f"can't read '{token}' in '{line}'")
+        params[key.lower()] = value
+    return Device(tokens[0], tokens[1:first_param - 1], tokens[first_param - 1], params)
+
+
+def number(device, key):
+    try:
+        return float(device.params[key])
+    except KeyError:
+        raise JunctionError(f"{device.name} has no {key}") from None
+    except ValueError:
+        raise JunctionError(f"{device.name} has {key}={device.params[key]}, not a number") from None
+
+
+def read_netlist(text):
+    """The subcircuit's name, its logical lines and the MOSFET terminals on each diffusion."""
+    lines = logical_lines(text)
+    subcircuits = [line for _, line in lines if line.lower().startswith(".subckt")]
+    if len(subcircuits) != 1:
+        raise JunctionError(f"expected one flat .subckt, found {len(subcircuits)}")
+    name = subcircuits[0].split()[1]
+
+    devices = {}
+    terminals = []
+    inside = False
+    for index, (_, line) in enumerate(lines):
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".subckt"):
+            inside = True
+            continue
+        if lowered.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not stripped or stripped.startswith("*"):
+            continue
+        letter = lowered[0]
+        if letter in "cr":
+            continue
+        if letter != "x":
+            raise JunctionError(f"can't account for the element '{stripped}'")
+
+        device = parse_instance(stripped)
+        kind = MOSFET.match(device.model)
+        if not kind:
+            if NO_DIFFUSION.match(device.model):
+                continue
+            raise JunctionError(f"{device.name}: no rule for the diffusion of a {device.model}")
+        if len(device.nodes) != 4:
+            raise JunctionError(f"{device.name} has {len(device.nodes)} nodes, not d g s b")
+        for key in ("m", "mult"):
+            if key in device.params and number(device, key) != 1:
+                raise JunctionError(f"{device.name} is multiplied ({key}={device.params[key]})")
+        for key in JUNCTION_KEYS:
+            number(device, key)
+
+        # Width and junctions are both whole-device figures in BSIM4, also for
+        # nf > 1, so a device's share needs no scaling by nf.
+        width = number(device, "w")
+        if width <= 0:
+            raise JunctionError(f"{device.name} has w={width}")
+        drain, _, source, bulk = device.nodes
+        devices[index] = device
+        for side, net in (("d", drain), ("s", source)):
+            terminals.append(Terminal(index, side, net, bulk, kind.group(1).lower(), width))
+    if inside:
+        raise JunctionError(f"{name} has no .ends")
+    return name, lines, devices, terminals
+
+
+# correction
+
+def junction_sums(devices, terminals):
+    """Sum of the extracted area and perimeter on each (net, polarity)."""
+    sums = {}
+    for terminal in terminals:
+        device = devices[terminal.line]
+        area = number(device, "a" + terminal.side)
+        perimeter = number(device, "p" + terminal.side)
+        key = (terminal.net.lower(), terminal.polarity)
+        total = sums.setdefault(key, [0.0, 0.0, 0.0, 0])
+        total[0] += area
+        total[1] += perimeter
+        total[2] += terminal.width
+        total[3] += 1
+    return sums
+
+
+def share_junctions(devices, terminals, drawn):
+    """Set each terminal to its width's share of its net's drawn diffusion."""
+    groups = {}
+    for terminal in terminals:
+        groups.setdefault((terminal.net.lower(), terminal.polarity), []).append(terminal)
+
+    missing = sorted(set(groups) - set(drawn))
+    if missing:
+        raise JunctionError("terminals on nets with no drawn diffusion of their type: "
+                            + ", ".join(f"{net} ({kind})" for net, kind in missing))
+    unused = sorted(set(drawn) - set(groups))
+    if unused:
+        raise JunctionError("drawn diffusion that no extracted device touches: "
+                            + ", ".join(f"{net} ({kind})" for net, kind in unused))
+
+    for key, members in groups.items():
+        area, perimeter = drawn[key]
+        bulks = {terminal.bulk.lower() for terminal in members}
+        if len(bulks) != 1:
+            raise JunctionError(f"{key[0]} sits on more than one bulk ({', '.join(sorted(bulks))}), "
+                                "so its drawn diffusion can't be split")
+        gate_edge = sum(terminal.width for terminal in members)
+
+        # BSIM4 with permod = 1 takes each terminal's gate edge out of its
+        # perimeter and clips the rest at zero, so a drawn perimeter shorter
+        # than the gate edges means the terminals are not this diffusion's.
+        if perimeter < gate_edge * (1 - 1e-6):
+            raise JunctionError(f"{key[0]}: drawn perimeter {perimeter:.4g} um is shorter than "
+                                f"its {gate_edge:.4g} um of gate edge")
+        for terminal in members:
+            share = terminal.width / gate_edge
+            params = devices[terminal.line].params
+            params["a" + terminal.side] = f"{area * share:.6g}"
+            params["p" + terminal.side] = f"{perimeter * share:.6g}"
+
+
+def write_netlist(lines, devices, title):
+    out = []
+    for index, (number_, line) in enumerate(lines):
+        if index in devices:
+            device = devices[index]
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            line = " ".join([device.name, *device.nodes, device.model, params])
+        out.append(line)
+        if number_ == 0:
+            out.append(title)
+    return "\n".join(out) + "\n"
+
+
+def correct(text, drawn):
+    """The corrected netlist and one row per diffusion: net, polarity, extracted and drawn figures."""
+    name, lines, devices, terminals = read_netlist(text)
+    before = junction_sums(devices, terminals)
+    share_junctions(devices, terminals, drawn)
+    after = junction_sums(devices, terminals)
+
+    rows = []
+    for key in sorted(before):
+        area, perimeter = drawn[key]
+        for column, target in ((0, area), (1, perimeter)):
+            if abs(after[key][column] - target) > 1e-4 * max(1.0, target):
+                raise JunctionError(f"{key[0]}: the shares add to {after[key][column]:.6g}, not {target:.6g}")
+        extracted_area, extracted_perimeter, gate_edge, count = before[key]
+        rows.append((key[0], key[1], count, gate_edge, extracted_area, extracted_perimeter, area, perimeter))
+
+    title = "* generated by frontend/junctions.py: junction areas and perimeters set to the drawn diffusion"
+    return name, write_netlist(lines, devices, title), rows
+
+
+# layout
+
+def drawn_diffusion(gds, cell_name):
+    """Area (um2) and perimeter (um) of the source and drain diffusion of each labelled net."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise JunctionError(f"{gds} has no cell {cell_name}")
+    cell.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def shapes(spec, name):
+        return extractor.make_layer(layout.layer(*spec), name)
+
+    def texts(spec, name):
+        return extractor.make_text_layer(layout.layer(*spec), name)
+
+    diff, tap, poly = shapes(DIFF, "diff"), shapes(TAP, "tap"), shapes(POLY, "poly")
+    licon, li, mcon = shapes(LICON, "licon"), shapes(LI, "li"), shapes(MCON, "mcon")
+    metals = [shapes(spec, f"met{level + 1}") for level, spec in enumerate(METALS)]
+    vias = [shapes(spec, f"via{level + 1}") for level, spec in enumerate(VIAS)]
+    plates = {2: shapes(CAPM, "capm"), 3: shapes(CAPM2, "capm2")}
+
+    source_drain = diff - poly
+    extractor.register(source_drain, "source_drain")
+    for layer in (source_drain, tap, poly, licon, li, mcon, *metals):
+        extractor.connect(layer)
+    for layer in (source_drain, tap, poly, li):
+        extractor.connect(licon, layer)
+    extractor.connect(li, mcon)
+    extractor.connect(mcon, metals[0])
+
+    # A via on a MIM's top plate lands on the plate, not on the metal under it.
+    for level, via in enumerate(vias):
+        upper = metals[level + 1]
+        if level in plates:
+            on_plate = via & plates[level]
+            beside = via - plates[level]
+            extractor.register(on_plate, f"via{level + 1}_plate")
+            extractor.register(beside, f"via{level + 1}_metal")
+            for layer in (on_plate, beside, plates[level]):
+                extractor.connect(layer)
+            extractor.connect(plates[level], on_plate)
+            extractor.connect(on_plate, upper)
+            extractor.connect(metals[level], beside)
+            extractor.connect(beside, upper)
+        else:
+            extractor.connect(via)
+            extractor.connect(metals[level], via)
+            extractor.connect(via, upper)
+
+    conductors = {LI[0]: li, POLY[0]: poly, **{spec[0]: metal for spec, metal in zip(METALS, metals)}}
+    for layer_number, conductor in conductors.items():
+        for purpose in TEXT_PURPOSES:
+            extractor.connect(conductor, texts((layer_number, purpose), f"text{layer_number}_{purpose}"))
+    extractor.extract_netlist()
+
+    circuit = extractor.netlist().circuit_by_name(cell_name)
+    implants = {"n": db.Region(cell.begin_shapes_rec(layout.layer(*NSDM))),
+                "p": db.Region(cell.begin_shapes_rec(layout.layer(*PSDM)))}
+    unit = layout.dbu
+    drawn = {}
+    for net in circuit.each_net():
+        region = extractor.shapes_of_net(net, source_drain, True).merged()
+        if region.is_empty():
+            continue
+        where = f"diffusion at {region.bbox().to_dtype(unit)}"
+        if not net.name:
+            raise JunctionError(f"{where} is on a net with no label")
+        if "," in net.name:
+            raise JunctionError(f"{where} carries more than one label ({net.name})")
+        if not (region & implants["n"] & implants["p"]).is_empty():
+            raise JunctionError(f"{where} ({net.name}) is under both implants")
+        if not (region - implants["n"] - implants["p"]).is_empty():
+            raise JunctionError(f"{where} ({net.name}) is under neither implant")
+        for polarity, implant in implants.items():
+            part = region & implant
+            if part.is_empty():
+                continue
+            key = (net.name.lower(), polarity)
+            if key in drawn:
+                raise JunctionError(f"two nets are labelled {net.name}")
+            drawn[key] = (part.area() * unit * unit, part.perimeter() * unit)
+    return drawn
+
+
+def format_rows(rows):
+    header = ("net", "type", "terminals", "gate edge um", "extracted um2", "extracted um",
+              "drawn um2", "drawn um")
+    lines = ["  ".join(f"{title:>13}" for title in header)]
+    for net, polarity, count, gate_edge, *figures in rows:
+        cells = [net, polarity, str(count), f"{gate_edge:.2f}", *(f"{value:.3f}" for value in figures)]
+        lines.append("  ".join(f"{cell:>13}" for cell in cells))
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise JunctionError(__doc__.strip().splitlines()[-3])
+    gds, extracted, out = (Path(arg) for arg in argv)
+    for path in (gds, extracted):
+        if not path.is_file():
+            raise JunctionError(f"{path} is missing")
+    text = extracted.read_text()
+    name, _, _, _ = read_netlist(text)
+    name, netlist, rows = correct(text, drawn_diffusion(gds, name))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist)
+    print(f"{name}: {out}")
+    print(format_rows(rows))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except JunctionError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
