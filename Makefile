@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := rf_pair bias_ota injector_caps envelope_detector
+JUNCTION_LEAVES := rf_pair injector_caps
 PYTHON_EXE ?= python3
 
 # mode decoder through the stock OpenROAD flow
@@ -23,7 +24,7 @@ LIBERTY_fast := $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
 CROSSING_BENCHES := sparams noise stability function estimate
 
-.PHONY: all venv test pytest signoff plots touchstone layout picture logic flow decoder-netlist crossings cap-term records $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
+.PHONY: all venv test pytest signoff plots touchstone layout junctions picture logic flow decoder-netlist crossings cap-term records $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -39,11 +40,11 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-$(BENCHES:%=bench-%): bench-%: venv layout
+$(BENCHES:%=bench-%): bench-%: venv junctions
 	signoff sim signoff/lna.toml $* --corner $(CORNER)
 
 pytest: venv
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 
 # mode decoder testbench and reset test on the RTL and the gate netlist, in build/logic
 logic: venv
@@ -51,13 +52,29 @@ logic: venv
 
 # drawn core leaves, written to build/layout
 # Magic exits 0 even when the script stops on an error, so each leaf's GDS is
-# removed first and must be there again afterwards.
+# removed first and must be there again afterwards. The junction netlists go
+# too, so that no check simulates one made from an older layout.
 layout:
 	mkdir -p build/layout
-	rm -f $(LEAVES:%=build/layout/%.gds)
+	rm -f $(LEAVES:%=build/layout/%.gds) $(JUNCTION_LEAVES:%=build/junctions/%.spice)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	@for leaf in $(LEAVES); do \
 	  test -s build/layout/$$leaf.gds || { cat build/layout.log; echo "error: layout/core.tcl wrote no $$leaf"; exit 1; }; \
+	done
+
+# Leaf netlists with each junction set to the drawn diffusion, which the
+# configurations name as the cells' own extraction. Once a cell names its own
+# netlist, signoff extract writes a copy of that, so Magic's netlist is taken
+# through a copy of the leaf's configuration without the key.
+junctions: venv layout
+	@mkdir -p build/junctions
+	@for leaf in $(JUNCTION_LEAVES); do \
+	  rm -f build/junctions/$$leaf.spice; \
+	  sed '/^extracted *=/d' signoff/$$leaf.toml > build/junctions/$$leaf.magic.toml \
+	  && signoff extract build/junctions/$$leaf.magic.toml $$leaf \
+	  && cp build/extracted/$$leaf.spice build/junctions/$$leaf.magic.spice \
+	  && $(PYTHON_EXE) -m frontend.junctions build/layout/$$leaf.gds build/junctions/$$leaf.magic.spice build/junctions/$$leaf.spice \
+	  || exit 1; \
 	done
 
 # picture of the drawn leaves for the design notes
@@ -85,7 +102,7 @@ $(FLOW_WORK)/test_control.spice: $(FLOW_WORK)/flow.done frontend/decoder_netlist
 decoder-netlist: $(FLOW_WORK)/test_control.spice
 	cp $< circuits/test_control.spice
 
-signoff: venv layout flow
+signoff: venv junctions flow
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -99,7 +116,7 @@ test: pytest signoff
 crossings: $(CROSSINGS:%=crossing-%)
 	$(PYTHON) -m frontend.crossings doc/crossings.rst $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner))
 
-$(CROSSINGS:%=crossing-%): crossing-%: venv layout
+$(CROSSINGS:%=crossing-%): crossing-%: venv junctions
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
 
@@ -107,14 +124,14 @@ $(CROSSINGS:%=crossing-%): crossing-%: venv layout
 # low and the capacitors high, against the tt_low crossing of make crossings.
 # A missed row must not hide the figures, so the run's exit is ignored and the
 # table, which must be there, is printed.
-cap-term: venv layout
+cap-term: venv junctions
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml estimate --corner tt_low_cap_high -j 2 --out build/crossings/tt_low_cap_high > build/crossings-tt_low_cap_high.log 2>&1
 	cat build/crossings/tt_low_cap_high/spec/table.md
 
 # model records outside CI: the model bench at the corners, over temperature and
 # over supply at tt, and the linearity bench at tt, written to doc/model_records.rst
-records: venv layout
+records: venv junctions
 	$(PYTHON) -m frontend.model_records
 
 # datasheet plots, from the tempco and function records of the last whole run
@@ -122,7 +139,7 @@ plots: venv
 	$(PYTHON) -m frontend.plots build/signoff/lna/spec doc
 
 # typical S-parameters for an integrator, written to build/ and not committed
-touchstone: venv layout
+touchstone: venv junctions
 	signoff sim signoff/lna.toml sparams --corner tt --out build/touchstone
 	$(PYTHON) -m frontend.touchstone build/touchstone/spec/sparams/tt build/touchstone/front_end_tt.s2p
 
