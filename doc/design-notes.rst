@@ -346,16 +346,107 @@ injector_caps
   Tone to m matters most, because it reaches din through C_B2 while the shunt
   switch holds m, and at 1.5 fF it moved k_db by 0.6 dB. The shields and a
   metal1 crossing under a vss plate brought it to 0.54 fF. The drawn divider
-  now reads 12.6 to 14.0% above the schematic at tt, slow_hot and fast_cold
-  (``injector_ratio`` bench). About 210 fF of shield wiring at n and m makes
-  10.4 to 11.5% of that, and Magic counting the junction area of C_N's tied
-  source and drain twice, once per finger and once for the whole diffusion,
-  makes 3.7 to 6.0%. Both move by only 1.4% between corners, so K absorbs
-  them, and the row of ``signoff/injector_caps.toml`` spans 2% under the
-  lowest schematic figure to 16% over the highest. The shields also load din
+  reads 10.4 to 10.7% above the schematic at tt, slow_hot and fast_cold with
+  C_N's junctions at the drawn figure (``injector_ratio`` bench, see the
+  junction note below), and read 12.6 to 14.0% above it on Magic's own
+  netlist. About 210 fF of shield wiring at n and m makes 10.4 to 11.5%, and
+  the fringe from each unit's plates to its tracks takes some of it back.
+  The shift moves by only 0.3% between corners, so K absorbs it, and the row
+  of ``signoff/injector_caps.toml`` spans 2% under the lowest schematic
+  figure to 16% over the highest. The shields also load din
   with 97 fF, which lowers reading A from 18.0 to 11.6 mV and reading B from
   12.1 to 7.5 mV at tt (seedless estimate runs). Wider track and bus pitches
   saved only 3 to 5 fF and were not kept.
+
+Junction area of the extracted leaves
+  Magic writes each finger of a drawn device as a transistor of its own, with
+  its share of source and drain. Where one transistor has both its source
+  and its drain on a net, as a shorted dummy or a C_N cell has, Magic also
+  puts that net's whole diffusion on it, so the diffusion is counted twice.
+  The table sums as and ad, and ps and pd, over the transistors on each net
+  of Magic's netlist, against the source and drain diffusion of that net in
+  the GDS (``make junctions`` prints both). Magic writes every transistor
+  without nf (w = 5 in rf_pair, 6.9 in C_N), and BSIM4 reads as and ad as
+  whole-device figures for any nf, so the sums need no nf factor.
+
+  =================  =========  ===========  ===========  ===========  ===========
+  Net                Terminals  Magic's      Magic's      Drawn        Drawn
+                                area (um2)   perimeter    area (um2)   perimeter
+                                             (um)                      (um)
+  =================  =========  ===========  ===========  ===========  ===========
+  rf_pair s1 (rfin)  40         61.35        434.54       32.90        233.16
+  rf_pair s2         36         54.68        386.87       28.45        201.38
+  rf_pair d1         32         24.00        169.60       24.00        169.60
+  rf_pair d2         32         24.00        169.60       24.00        169.60
+  injector_caps n    32         96.05        690.24       64.03        460.16
+  =================  =========  ===========  ===========  ===========  ===========
+
+  The drawn s1 includes the end dummies' diffusion, so it is larger than M1's
+  source in the schematic (24.65 um2, 179.9 um). The model (permod = 1)
+  takes each terminal's gate edge out of its perimeter and clips the rest at
+  zero. With the tt model's zero-bias cjs and cjsws the excess is then about
+  46 fF on s1, 38 fF of it area, and 55 fF on n, 43 fF of it area (a hand
+  calculation on the two netlists). The excess on s2 lies between s2 and
+  M2's body, which is s2 itself, so it loads nothing.
+
+  ``make junctions`` corrects it. It takes Magic's netlist from ``signoff
+  extract`` on a copy of each leaf's configuration without its ``extracted``
+  key, because with the key set that command writes a copy of the project's
+  own netlist. ``frontend/junctions.py`` then measures the diffusion of every
+  labelled net in the GDS with KLayout and gives each MOSFET terminal on a
+  net the share of that net's drawn area and perimeter that its width bears
+  to all the gate edge on the net, so no terminal's perimeter falls below its
+  own gate edge. Every capacitor and every other line stays as Magic wrote
+  it. The generator stops on anything it can't account for: diffusion on a
+  net without a label, a terminal on a net with no drawn diffusion of its
+  type, drawn diffusion that no terminal touches, a net over two bulks, a
+  perimeter shorter than its gate edge, a multiplied instance, or a device it
+  has no rule for. It names no device and counts none, so it follows rf_pair
+  as drawn as long as every diffusion net carries a port label.
+  ``signoff/lna.toml``, ``signoff/rf_pair.toml`` and
+  ``signoff/injector_caps.toml`` name its output in build/junctions with
+  ``extracted``. ``make layout`` removes that output, and ``make signoff``,
+  the bench targets and the crossings build it first. On commit 9586c34,
+  ``signoff run signoff/rf_pair.toml`` and ``signoff run
+  signoff/injector_caps.toml`` pass on it (LVS, extraction with 198.4 and
+  610.4 fF of wiring, DRC, each leaf's row, and rf_pair's fault).
+
+  The correction is worth 0.2 to 2.4 dB of S11, 0.01 to 0.02 dB of S21 and
+  up to 0.02 dB of noise figure, and takes 2.0 to 2.9% off the divider. The
+  figures come from ``signoff sim signoff/lna.toml sparams noise --corner
+  C`` and from ``signoff run signoff/injector_caps.toml`` (``injector_ratio``
+  bench) on commit 9586c34, and from the same runs on copies of the two
+  configurations without the ``extracted`` keys.
+
+  ================================  ======  ========  =========  =========
+  Figure and junctions              tt      slow_hot  slow_cold  fast_cold
+  ================================  ======  ========  =========  =========
+  S21 at 2.45 GHz (dB), Magic's     15.33   11.06     15.61      18.25
+  S21 at 2.45 GHz (dB), drawn       15.35   11.08     15.63      18.27
+  Worst S11 (dB), Magic's           -16.54  -21.02    -17.52     -12.49
+  Worst S11 (dB), drawn             -17.17  -23.41    -18.77     -12.73
+  Worst noise figure (dB), Magic's  2.925   4.651     2.660      2.044
+  Worst noise figure (dB), drawn    2.915   4.630     2.641      2.039
+  Divider (mS), Magic's             11.023  10.647               11.432
+  Divider (mS), drawn               10.748  10.338               11.207
+  ================================  ======  ========  =========  =========
+
+  The divider's change reaches the gain estimate's constant K. In seedless
+  estimate runs at tt (``signoff sim signoff/lna.toml estimate --corner tt
+  --samples 0`` on 9586c34, and the same on the copy without the keys),
+  reading B rises from 6.508 to 6.797 mV, k_db from 13.382 to 13.560 dB, and
+  the estimate's error falls from 0.418 to 0.380 dB. The row's 8 seeds at tt
+  on the drawn junctions give a mean k_db of 13.54 dB and errors of 0.32 to
+  0.82 dB (the same command with the row's samples). The estimate's
+  constants (13.49 dB, from commit 77d5140) were not taken again here.
+
+  The injector_caps note first gave 3.7 to 6.0% of the divider to the
+  doubled junction. That share came from a copy of Magic's netlist with the
+  whole n diffusion taken off its one cell, which leaves only half the drawn
+  junction. Such a copy reads 10.511, 10.048 and 11.014 mS at tt, slow_hot
+  and fast_cold (scratch configuration of the leaf, on 9586c34), under the
+  drawn junction's figures above. The doubled diffusion itself is worth 2.0
+  to 2.9%.
 
 envelope_detector
   The follower and replica are each drawn as two halves of w=10 in one row,
