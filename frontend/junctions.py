@@ -1,15 +1,4 @@
-"""Magic's extracted leaf netlist with every junction set to the drawn diffusion.
-
-Magic can put a node's whole source or drain diffusion on one device and then
-count the same diffusion again finger by finger, so a net may carry up to twice
-its drawn junction. We measure the diffusion of each labelled net in the GDS
-and share it among the MOSFET terminals on that net in proportion to their
-width. Every other line of the netlist, capacitors included, is kept as it is.
-
-Usage: python -m frontend.junctions LAYOUT.gds EXTRACTED.spice OUT.spice
-
-Run it with a Python that has the klayout module ($PYTHON_EXE).
-"""
+"""Magic's extracted leaf netlist with each junction set to the drawn diffusion, run with $PYTHON_EXE."""
 
 import re
 import sys
@@ -20,6 +9,7 @@ MOSFET = re.compile(r"^sky130_fd_pr__(?:special_|esd_)?([np])fet_\w+$", re.IGNOR
 NO_DIFFUSION = re.compile(
     r"^sky130_fd_pr__(?:cap_mim_m3_[12]|cap_vpp_\w+|res_(?:x?high|generic)_po\w*|res_generic_m\d)$",
     re.IGNORECASE)
+USAGE = "usage: python -m frontend.junctions LAYOUT.gds EXTRACTED.spice OUT.spice"
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 # sky130 GDS layers (layer, datatype)
@@ -166,6 +156,8 @@ def junction_sums(devices, terminals):
 
 def share_junctions(devices, terminals, drawn):
     """Set each terminal to its width's share of its net's drawn diffusion."""
+    # Magic can put a net's whole diffusion on one device on top of each
+    # finger's own share, so its figures are replaced, not corrected.
     groups = {}
     for terminal in terminals:
         groups.setdefault((terminal.net.lower(), terminal.polarity), []).append(terminal)
@@ -202,13 +194,13 @@ def share_junctions(devices, terminals, drawn):
 
 def write_netlist(lines, devices, title):
     out = []
-    for index, (number_, line) in enumerate(lines):
+    for index, (line_number, line) in enumerate(lines):
         if index in devices:
             device = devices[index]
             params = " ".join(f"{key}={value}" for key, value in device.params.items())
             line = " ".join([device.name, *device.nodes, device.model, params])
         out.append(line)
-        if number_ == 0:
+        if line_number == 0:
             out.append(title)
     return "\n".join(out) + "\n"
 
@@ -334,7 +326,7 @@ def format_rows(rows):
 
 def main(argv):
     if len(argv) != 3:
-        raise JunctionError(__doc__.strip().splitlines()[-3])
+        raise JunctionError(USAGE)
     gds, extracted, out = (Path(arg) for arg in argv)
     for path in (gds, extracted):
         if not path.is_file():
