@@ -6,7 +6,7 @@ ven_b en_b 0 0
 
 * the VG1 leg of ztc_bias
 xr_g_top vref tap 0 sky130_fd_pr__res_high_po w=0.35 l=42
-xr_g_bottom tap 0 0 sky130_fd_pr__res_high_po w=0.35 l=125
+xr_g_bottom tap 0 0 sky130_fd_pr__res_high_po w=0.35 l=162
 
 xdut tap out out en en_b vdd 0 bias_ota
 

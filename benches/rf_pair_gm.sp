@@ -1,8 +1,8 @@
 * rf_pair_gm: M1 transconductance at its in-circuit bias
 vsupply vdd 0 {vdd}
-vg1 g1 0 dc 0.897 ac 1
-vs1 s1 0 0.025
-vd1 d1 0 0.68
+vg1 g1 0 dc 0.948 ac 1
+vs1 s1 0 0.034
+vd1 d1 0 0.59
 
 * M2 held off, its well and source at ground
 vm2 d2 0 0

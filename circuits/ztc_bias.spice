@@ -35,9 +35,11 @@ cwire_vdb vdb vss 30f
 * The stability bench opens the OTA loop on its own copy of this ladder.
 .subckt bias_ladder vref tap_g vss
 
-* VG1 leg, 7 uA
-* the bottom resistor alone sets the VG1 tap (0.894 V from 1.20 V)
+* VG1 leg, 6 uA
+* 0.953 V from 1.20 V. The 2.5 um fingers of rf_pair moved both devices'
+* ZTC windows up by 40 to 90 mV, and the supply current change holds 15%
+* only from about 0.94 V up.
 xr_g_top vref tap_g vss sky130_fd_pr__res_high_po w=0.35 l=42
-xr_g_bottom tap_g vss vss sky130_fd_pr__res_high_po w=0.35 l=125
+xr_g_bottom tap_g vss vss sky130_fd_pr__res_high_po w=0.35 l=162
 
 .ends bias_ladder

@@ -13,7 +13,7 @@ PAIR = ROOT / "tests" / "cases" / "junctions_pair.spice"
 GARBLED = ROOT / "tests" / "cases" / "junctions_garbled.spice"
 
 # drawn (area um2, perimeter um) of the pair's diffusions
-DRAWN = {("s", "n"): (2.5, 15.0), ("d", "n"): (1.2, 9.0), ("vdd", "p"): (0.6, 4.0)}
+DRAWN = {("s", "n", None): (2.5, 15.0), ("d", "n", None): (1.2, 9.0), ("vdd", "p", None): (0.6, 4.0)}
 
 
 def devices_of(netlist):
@@ -88,9 +88,29 @@ def test_drawn_and_extracted_nets_must_agree():
     with pytest.raises(JunctionError, match="no drawn diffusion"):
         correct(PAIR.read_text(), {key: value for key, value in DRAWN.items() if key[0] != "d"})
     with pytest.raises(JunctionError, match="no extracted device touches"):
-        correct(PAIR.read_text(), {**DRAWN, ("x1_tail", "n"): (1.0, 5.0)})
+        correct(PAIR.read_text(), {**DRAWN, ("x1_tail", "n", None): (1.0, 5.0)})
     with pytest.raises(JunctionError, match="shorter than"):
-        correct(PAIR.read_text(), {**DRAWN, ("s", "n"): (2.5, 8.0)})
+        correct(PAIR.read_text(), {**DRAWN, ("s", "n", None): (2.5, 8.0)})
+
+
+def test_a_net_in_two_wells_takes_each_part_by_bulk():
+    # m is X0's drain on the substrate and X1's source in the isolated p-well of w
+    text = textwrap.dedent("""\
+        * two wells
+        .subckt two m g a w vss
+        X0 m g a vss sky130_fd_pr__nfet_01v8 ad=5 pd=20 as=1 ps=5 w=2 l=0.15
+        X1 w g m w sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=5 ps=20 w=2 l=0.15
+        .ends two
+    """)
+    drawn = {("m", "n", None): (0.6, 3.0), ("m", "n", "w"): (0.9, 5.0), ("a", "n", None): (0.4, 2.5),
+             ("w", "n", "w"): (0.4, 2.5)}
+    _, netlist, rows = correct(text, drawn)
+    devices = devices_of(netlist)
+    assert junctions(devices["X0"]) == pytest.approx((0.6, 3.0, 0.4, 2.5))
+    assert junctions(devices["X1"]) == pytest.approx((0.4, 2.5, 0.9, 5.0))
+    assert "m (w well)" in [row[0] for row in rows]
+    with pytest.raises(JunctionError, match="more than one bulk"):
+        correct(text, {key: value for key, value in drawn.items() if key != ("m", "n", "w")})
 
 
 def test_one_subcircuit_only():
