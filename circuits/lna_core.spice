@@ -18,32 +18,36 @@ rgate1 vg1 gate1 2.06
 rgate2 g2 gate2 2.06
 
 * interstage tank, about 7 kohm of poly across the coil
-* The coil is tuned with the drawn rf_pair's drain capacitance, which puts
-* the gain peak at 2.42 GHz at tt and 2.45 GHz at slow_hot.
-xl_mid d1 mid vss coil ind=13.3n
+* The coil is tuned with the drawn rf_pair's drain capacitance and the
+* degenerated M2 below, which puts the gain peak at 2.42 GHz at tt. A peak
+* under the band centre rises toward it when hot and holds part of the gain.
+xl_mid d1 mid vss coil ind=13.5n
 xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=30
-* 3.1 pF leaves 21 ohm under M2's source. The degeneration flattens M2's gm
-* over temperature (2.16 dB of gain change at tt against 2.54 dB with 5 pF)
-* and costs noise figure more slowly than a lower interstage resistor does.
-xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* 1.5 pF leaves 42 ohm under M2's source. The degeneration flattens M2's gm
+* over temperature and pays for the L-match's coil term (2.32 dB of gain
+* change at tt against 2.74 dB with 3.1 pF). Less bypass costs S11 at
+* fast_cold.
+xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 * M2 gate coupling and bias
 xc_couple d1 g2 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xr_g2 vg2 g2 vss sky130_fd_pr__res_high_po w=0.69 l=20.3
 
-* load tank
-* 56 ohm of poly sets the drain resistance near 50 ohm, so the coil carries
-* about 2% of the drain conductance and its Q fall stays out of the gain. The
-* drain is loaded this far because a matched drain near 500 ohm puts S21
-* about 10 dB above its target.
-xl_load vdd d2 vss coil ind=12n
-xr_load vdd d2 vss sky130_fd_pr__res_high_po w=30 l=3.8
-
-* output block
-* The drain resistor alone looks back close to 50 ohm, with no coil in the
-* signal path. 9.8 pF keeps the block's reactance near 7 ohm, so the MIM
-* corner barely moves S22.
-xc_out d2 rfout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* output L-match
+* The series MIM and the shunt coil turn 50 ohm into R_d = 175 ohm at the
+* drain (Q_m = 1.58). The coil tunes out the section's own reactance and
+* about 225 fF at the drain, so it carries (Q_m + w C_d R_d) / Q_L, about 23%
+* of the drain conductance at 27 C, and its Q fall costs gain when hot. Higher
+* drain resistances held the gain change only with less middle-node bypass,
+* which took S11 at fast_cold past -9.5 dB.
+* The coil sits 5% above resonance, which splits the MIM corner's S22 error
+* evenly between slow_hot and fast_cold.
+xl_load vdd d2 vss coil ind=5.24n
+* 254 ohm takes what is left of 1/R_d after M2 (about 2.1 kohm) and the coil
+xr_load vdd d2 vss sky130_fd_pr__res_high_po w=5.73 l=3.2
+* 0.89 pF (-j73 ohm at 2.45 GHz) is Q_m times the port's 49 ohm, less the
+* pad's own -j5.6 ohm
+xc_out d2 rfout sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
 * 5.3 kohm holds rfout at 0 V for the T switch, 1% of the port's conductance
 xr_out rfout vss vss sky130_fd_pr__res_high_po w=1 l=15
 
