@@ -17,23 +17,23 @@ transconductance as the crossing of its -20 C and 120 C curves. M1 is swept in
 applied gate voltage with a copy of the 8.9 nH input coil in its source leg,
 so the coil's DC drop is part of the curve. M2 is swept in its own VGS.
 
-=======  ================  ================  ==================  ==========
+=======  ================  ================  ===================  ===========
 Device   ZTC for gm (V)    ZTC for Id (V)    In-circuit bias (V)  Margin (mV)
-=======  ================  ================  ==================  ==========
-M1       0.789             0.930             VG1 = 0.897          33.2
-M2       0.816             0.976             VGS2 = 0.854         37.3
-=======  ================  ================  ==================  ==========
+=======  ================  ================  ===================  ===========
+M1       0.789             0.930             VG1 = 0.894          35.5
+M2       0.816             0.975             VGS2 = 0.851         35.5
+=======  ================  ================  ===================  ===========
 
-(ztc bench at tt, first cut.) We sit in the upper half of M1's window on
-purpose. Between the two points the current rises with temperature while gm
-at fixed current falls, and the rising current is what holds gm2 against the
-falling mobility. Moving VG1 up toward the Id point flattens the current but
-lets the gain fall further with temperature, so gain change and current
-change trade directly. At 0.897 V the tempco bench at tt gives a gain change
-of 2.30 dB (limit 2.5) and a supply current change of 10.9% (limit 15), which
-leaves both rows met with a thin margin on the gain. About 0.9 dB of the gain
-change is the interstage coil's Q fall, which the poly load's tempco barely
-offsets.
+(ztc bench at tt, commit c04203b, on the extracted rf_pair.) We sit in the
+upper half of M1's window on purpose. Between the two points the current
+rises with temperature while gm at fixed current falls, and the rising
+current is what holds gm2 against the falling mobility. Moving VG1 up toward
+the Id point flattens the current but lets the gain fall further with
+temperature, so gain change and current change trade directly. At 0.894 V
+the tempco bench at tt gives a gain change of 2.32 dB (limit 2.5) and a
+supply current change of 9.5% (limit 15), which leaves both rows met with a
+thin margin on the gain. About 0.8 dB of the gain change is the interstage
+coil's Q fall and 0.5 dB the output match coil's (Output match, below).
 
 Failures and fixes
 ------------------
@@ -195,20 +195,139 @@ Gain estimate at slow_hot, fourth attempt
 Output match
 ------------
 
+The output is an L-match from a 175 ohm drain to the 50 ohm port. A series
+MIM (``xc_out``, 0.89 pF, -j73 ohm at 2.45 GHz) takes d2 to RFOUT, and a
+shunt coil (``xl_load``, 5.24 nH) from vdd to d2 tunes out the drain
+capacitance and the section's own reactance. With Q_m = sqrt(175/50 - 1) =
+1.58, the MIM's reactance is Q_m times the port's 49 ohm, less the pad's own
+-j5.6 ohm. M2 with its degenerated source looks back at about 2.1 kohm and
+225 fF at 2.45 GHz (a scratch AC run into d2 at tt), and the coil carries
+(Q_m + w C_d R_d) / Q_L, about 23% of the drain conductance at 27 C. A
+254 ohm res_high_po across the drain (``xr_load``, w = 5.73 um) carries the
+rest, and the 5.3 kohm poly on RFOUT (``xr_out``) still holds it at 0 V DC
+for path T. The coil is drawn 5% above resonance, which shares the MIM
+corner's S22 error about evenly between slow_hot (cap low) and fast_cold
+(cap high).
+
+Against the resistive termination that this replaces, the load now gets
+i^2 R_d / 4 of the drain current i instead of i^2 x 13.9 ohm, 5 dB more at
+175 ohm, of which S21 keeps 1.5 dB at tt. The coil's Q fall enters the gain,
+so the middle-node bypass went from 3.1 to 1.5 pF (42 ohm under M2's source),
+which degenerates M2 and flattens its gm over temperature, and the
+interstage coil went from 13.3 to 13.5 nH to keep the gain peak at 2.42 GHz
+at tt. A peak just under the band
+centre moves up when hot, which also holds part of the gain.
+
+==========================  =====  ========  =========  =========
+L-match, R_d = 175 ohm      tt     slow_hot  slow_cold  fast_cold
+==========================  =====  ========  =========  =========
+S21 at 2.45 GHz (dB)        16.85  12.64     17.24      19.48
+Worst S11 (dB)              -12.6  -16.5     -13.8      -9.71
+Worst S22 (dB)              -21.3  -13.7     -14.9      -13.0
+Least mu (at 0.1 GHz)       1.019  1.022     1.018      1.017
+Worst noise figure (dB)     2.93   4.63      2.66       2.05
+==========================  =====  ========  =========  =========
+
+(``signoff sim signoff/lna.toml sparams noise --corner C`` on commit
+c04203b, with rf_pair, bias_ota, injector_caps and envelope_detector
+extracted and lna_core itself a schematic.) At tt the tempco bench gives a
+gain change of 2.32 dB and a supply current change of 9.5%, the supply bench
+7.83 mW, and the ztc bench margins of 35.5 mV for both devices (``signoff
+sim signoff/lna.toml tempco supply ztc --corner tt``, same commit). The S21 peak
+is at 2.42 GHz at tt and 2.52 GHz at slow_hot.
+
+The gain change splits as follows (tempco bench at tt, scratch runs with the
+coil parameter ``tempco=0``, each restored afterwards).
+
+==========================  ================  =====================
+Coil Q held at 27 C         Gain change (dB)  Term (dB)
+==========================  ================  =====================
+none                        2.316
+``xl_load``                 1.784             match coil, 0.53
+``xl_mid``                  1.527             interstage coil, 0.79
+``xl_load`` and ``xl_mid``  0.991             the rest, 0.99
+==========================  ================  =====================
+
+The match coil's 0.53 dB is above the plan's 0.3 dB for the output term. The
+degeneration pays for it: with the resistive termination of commit 3a2df45
+the same split gave 0.07 dB for the load coil and 2.13 dB for everything
+else, and everything else is now 1.78 dB.
+
+Choice of the drain resistance
+  The plan takes the highest drain resistance at which the gain change holds
+  2.35 dB. With the 3.1 pF bypass even 75 ohm did not (L-match with the
+  3.1 pF bypass, below). Once the
+  bypass is cut, every drain from 150 to 200 ohm holds the gain change, and
+  at a fixed gain change of 2.30 dB they give the same S21 at slow_hot. What
+  a higher drain costs is S11 at fast_cold, because the smaller bypass that
+  pays for it lowers the common-gate input resistance, and S22, because the
+  match Q rises against the MIM corner. Above 175 ohm S11 at fast_cold
+  leaves the plan's -9.5 dB, so 175 ohm is the drain we kept.
+
+  =========  ===============  ===========  =================  ==================  ==============
+  R_d (ohm)  C_mid side (um)  S21 tt (dB)  S21 slow_hot (dB)  S11 fast_cold (dB)  Worst S22 (dB)
+  =========  ===============  ===========  =================  ==================  ==============
+  150        28.6             16.67        12.46              -9.95               -14.1
+  175        27.2             16.71        12.51              -9.67               -13.1
+  200        25.9             16.68        12.49              -9.43               -12.3
+  =========  ===============  ===========  =================  ==================  ==============
+
+  (Schematic scratch runs of lna_core on the extracted leaves. Each has the
+  side of the square bypass MIM, C_mid, set for a gain change of 2.30 dB at
+  tt, the load coil 5% above resonance and the peak at 2.42 GHz. The kept
+  design has a 27.5 um side, for 2.32 dB.)
+
+Retuning after a redraw
+  Capacitance added to d1 or d2 by a redraw of rf_pair detunes the coils.
+  0.5 nH on the load coil is worth about 80 fF at d2, and 0.5 nH on the
+  interstage coil about 12 fF at d1, so d1 is the node to watch. S22 at
+  slow_hot is the most sensitive figure. Each row below changes one coil by
+  0.5 nH from the kept design (sparams bench, schematic scratch runs; the
+  sweep has 10 MHz steps, so a peak is good to 10 MHz). A retune sets the
+  peak with ``xl_mid`` first and then shares S22 between slow_hot and
+  fast_cold with ``xl_load``, which moves the peak too.
+
+  ===============  ===========  =============  =================  =================
+  Coil             S21 tt (dB)  Peak tt (GHz)  S21 slow_hot (dB)  S22 slow_hot (dB)
+  ===============  ===========  =============  =================  =================
+  kept             16.85        2.42           12.64              -13.7
+  xl_load 4.74 nH  16.75        2.47           12.41              -11.0
+  xl_load 5.74 nH  16.85        2.39           12.75              -15.0
+  xl_mid 13.0 nH   16.91        2.46           12.63              -13.5
+  xl_mid 14.0 nH   16.76        2.39           12.61              -13.8
+  ===============  ===========  =============  =================  =================
+
+Linearity and headroom
+  IIP3 at tt is -9.53 dBm against -14.65 dBm with the resistive termination
+  (linearity bench at tt, commit c04203b against 3a2df45). The gain is M2's
+  degeneration: with the 3.1 pF bypass put back, the L-match gives
+  -14.20 dBm (schematic scratch run). The model bench at tt on c04203b reads
+  -12.90 dBm for the same circuit and agrees with the transistor S21 within
+  0.07 dB. The drain's DC level at slow_cold is 1.610 V, and one
+  M2 finger of the extracted rf_pair has VDS = 1.000 V against VDSAT =
+  0.094 V, so 0.91 V is left. A -30 dBm tone from the 50 ohm source swings
+  d2 by 0.131 V peak and RFOUT by 0.075 V peak, against 0.062 and 0.060 V
+  with the resistive termination (scratch operating point and 40 ns
+  transient at a 2 ps step from the slow_cold sparams deck, read over the
+  last 6 ns). The swing that reaches the detector through path T rises with
+  RFOUT, 2.0 dB at slow_cold.
+
+Earlier outputs
+~~~~~~~~~~~~~~~
+
 The first cut's output looked into 4.0 + j30.8 ohm at 2.45 GHz, so S22 was
-about -1 dB and S21 peaked near 2.1 GHz. The plan asked for a drain near
+about -1 dB and S21 peaked near 2.1 GHz. The plan then asked for a drain near
 500 ohm, carried mostly by poly, behind a reactive L-match. We built that and
 found that a matched 500 ohm drain gives about 10 dB more S21 than the gain
-budget assumed. The output therefore became resistive. The schematic design
-below had a 47 ohm res_high_po across a 12 nH load coil, setting the drain
-near 43 ohm, and a 6 ohm series res_high_po behind a 9.8 pF DC block. Once
-rf_pair was drawn the drain resistor went to 56 ohm and the series resistor
-was dropped (Drawn core, below), so the drain resistor alone now looks back
-close to 50 ohm through the block. The coil carries about 2% of the drain
-conductance, so its Q fall stays out of the gain, and no coil sits in the
-signal path. A 5.3 kohm poly holds RFOUT at
-0 V for the T switch. The interstage coil went from 13.8 to 14.1 nH, which
-puts the gain peak at 2.45 GHz at tt.
+budget assumed. The output therefore became resistive. That design had a
+47 ohm res_high_po across a 12 nH load coil, setting the drain near 43 ohm,
+and a 6 ohm series res_high_po behind a 9.8 pF DC block. Once rf_pair was
+drawn the drain resistor went to 56 ohm and the series resistor was dropped
+(Drawn core, below), so the drain resistor alone looked back close to 50 ohm
+through the block. The coil carried about 2% of the drain conductance, so
+its Q fall stayed out of the gain, and no coil sat in the signal path. The
+interstage coil went from 13.8 to 14.1 nH, which put the gain peak at
+2.45 GHz at tt.
 
 ==========================  =====  ========  =========  =========
 Schematic, 47 + 6 ohm pad   tt     slow_hot  slow_cold  fast_cold
@@ -220,13 +339,16 @@ Least mu                    1.074  1.069     1.086      1.085
 Worst noise figure (dB)     2.89   4.59      2.62       2.01
 ==========================  =====  ========  =========  =========
 
-At tt the tempco bench gives a gain change of 2.155 dB and a supply current
+At tt the tempco bench gave a gain change of 2.155 dB and a supply current
 change of 10.9%. Run once with the load coil's Q held at its 27 C value
 (coil parameter ``tempco=0`` on ``xl_load``, then restored), the gain change
-is 2.086 dB, so the output term is only 0.07 dB. On the intermediate design
+was 2.086 dB, so the output term was only 0.07 dB. On the intermediate design
 the same split gave 1.08 dB for the interstage coil, 0.43 dB for the input
-coil and 0.88 dB for everything else. The ztc bench still gives margins of
-34.1 mV for M1 and 36.5 mV for M2, so the choice of bias above stands.
+coil and 0.88 dB for everything else. The 56 ohm termination on the drawn
+pair (commit 3a2df45) gave 2.20 dB of gain change and the linearity bench an
+IIP3 of -14.65 dBm at tt. On the schematic core, IIP3 at tt had fallen from
+-13.3 to -15.4 dBm when the resistive output came in, and would have been
+-17.0 dBm with the old 5 pF bypass.
 
 Several attempts failed on the way.
 
@@ -278,11 +400,44 @@ Middle-node bypass
   4.52 to 4.59 dB, and S21 fell 2.1 dB, which the pad gives back. At 2.4 pF
   S11 reached -9.38 dB at fast_cold.
 
-The margins left for layout are thin: S21 at slow_hot is 10.63 dB against the
-10 dB aim on the extracted core, and the fs crossing at 120 C and 1.62 V reads
-10.43 dB. IIP3 at tt fell from -13.3 to -15.4 dBm with the new output (linearity
-bench), and would have been -17.0 dBm with the old 5 pF bypass. The cause was
-not separated further. IIP3 is a stretch row.
+L-match with the 3.1 pF bypass
+  The first L-matches on the drawn pair kept the 3.1 pF bypass and the
+  13.3 nH interstage coil, with the section designed for M2's 1.08 mS and
+  335 fF at d2. Each matched (S22 -24 to -31 dB at tt) but missed the gain
+  change (tempco and sparams benches at tt, schematic scratch runs).
+
+  ==========  =========  ================  ======================
+  R_d (ohm)   S21 (dB)   Gain change (dB)  Match coil's share (dB)
+  ==========  =========  ================  ======================
+  75          17.13      2.49
+  100         18.38      2.62              0.38
+  150         20.15      2.88              0.54
+  ==========  =========  ================  ======================
+
+  The match coil carries about 1.5 mS at any drain from 75 to 150 ohm,
+  since Q_m / R_d hardly changes there, while the poly that the resistive
+  termination used as a +0.26 dB compensation shrinks with a higher drain.
+
+Interstage and coupling cap as the recovery
+  At R_d = 100 ohm a 14.3 nH interstage coil cut the gain change by 0.08 dB
+  but put the gain peak at 2.33 GHz, out of the band, and S11 at tt to
+  -13.9 dB. A larger coupling cap (22 um in place of 14.6 um) cut it by
+  0.24 dB, mostly by lowering the peak to 2.28 GHz. Retuned to a 2.36 GHz
+  peak with a 12.3 nH coil, it gave 0.15 dB. At a fixed gain
+  change of 2.30 dB and R_d = 200 ohm, coupling caps of 12, 14.6 and 18 um
+  gave S21 at slow_hot of 11.56, 12.49 and 13.20 dB against S11 at fast_cold
+  of -10.05, -9.43 and -8.82 dB, so the coupling cap only trades one for the
+  other, and 14.6 um was kept. A 4.9 kohm interstage poly in place of 7.2 kohm
+  changed the gain change by 0.01 dB, because the interstage coil's own loss
+  (about 2 kohm in parallel) dominates that tank, and it cost 0.03 dB of
+  noise figure at tt (schematic scratch runs at R_d = 150 ohm).
+
+Load coil on resonance
+  With the coil exactly on resonance, S22 read -13.3 dB at slow_hot and
+  -15.9 dB at fast_cold at R_d = 150 ohm, and 10% below it -10.6 dB at
+  slow_hot. 10% above gave -15.2 and -12.7 dB and 0.05 dB less gain change,
+  and 5% above shares the margin between the two corners (schematic scratch
+  runs).
 
 Drawn core
 ----------
