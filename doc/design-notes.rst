@@ -316,9 +316,10 @@ Gain estimate on the L-match
   The estimate bench at tt with 8 seeds (commit c04203b) reads A at 12.4 to
   16.7 mV, against 9.70 mV on the resistive termination, and its k_db is
   12.18 to 13.90 dB with a mean of 13.07 dB. The estimate's constant is still
-  the 13.49 dB taken on the resistive termination, because S21 rose by
-  1.5 dB and reading A by less, so the worst error at tt is 1.62 dB against
-  the 1.5 dB limit. K has not been taken again and the other corners have
+  the 13.49 dB taken on the resistive termination. The reading ratio rose
+  about 0.4 dB more than S21 did (the cause was not separated; RFOUT now
+  has the L-match behind it as the tap's source), so the worst error at tt is
+  1.62 dB against the 1.5 dB limit. K has not been taken again and the other corners have
   not been run. With K at the new mean the worst seed at tt would be about
   1.2 dB, the same seed spread as before.
 
