@@ -34,7 +34,11 @@ vf_d2 f_d2 0 1.8
 vf_g2 f_g2 0 1.5
 vf_s2 f_s2 0 0.7
 vf_vdd f_vdd 0 {vdd}
-xf_pair f_d1 f_g1 f_s1 f_d2 f_g2 f_s2 f_s2 f_s2 f_s2 f_vdd 0 rf_pair
+* The replica copies sit on a source of their own at the middle node's bias.
+* Tied to f_s2, the replica M1's gate capacitance would couple g1 into s2,
+* and tied to ground, the replica M2's junctions in s2's well would conduct.
+vf_replica f_replica 0 0.7
+xf_pair f_d1 f_g1 f_s1 f_d2 f_g2 f_s2 f_replica f_replica f_replica f_vdd 0 rf_pair
 
 * drain currents as voltages, for .noise
 hf_noise1 f_noise1 0 vf_d1 1
@@ -129,6 +133,7 @@ alter vf_s1 dc = $&bias_s1
 alter vf_d2 dc = $&bias_d2
 alter vf_g2 dc = $&bias_g2
 alter vf_s2 dc = $&bias_mid
+alter vf_replica dc = $&bias_mid
 alter vi_in_din dc = $&bias_din
 alter vi_out_din dc = $&bias_din
 alter vk_din dc = $&bias_din
