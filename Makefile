@@ -114,7 +114,8 @@ test: pytest signoff
 # A missed row must not stop the other crossings, so each run's exit is
 # ignored here and the table marks any row that has no figure.
 crossings: $(CROSSINGS:%=crossing-%)
-	$(PYTHON) -m frontend.crossings doc/crossings.rst $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner))
+	$(PYTHON) -m frontend.crossings doc/crossings.rst --command 'make crossings CROSSING_BENCHES="$(CROSSING_BENCHES)"' \
+	  $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner))
 
 $(CROSSINGS:%=crossing-%): crossing-%: venv junctions
 	@mkdir -p build

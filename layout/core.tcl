@@ -194,8 +194,8 @@ proc rf_pair {} {
     set g1_band {-4.45 -3.45}
     set rs2_band {-4.6 -4.1}
     set rs1_band {-5.5 -5.0}
-    set s1_band {-7.2 -6.0}
-    set d1_band {-9.0 -7.8}
+    set s1_band {-7.4 -5.8}
+    set d1_band {-9.6 -8.0}
     set vss_band {-10.0 -9.4}
 
     foreach side {-1 1} {
@@ -211,7 +211,7 @@ proc rf_pair {} {
         set x2 [expr {$side * $m1_x + $m1_half + 0.13}]
         rect m3 $x1 [lindex $s1_band 0] $x2 -0.25
         set strap [expr {$side * ($m1_x + $m1_half + 0.53)}]
-        set outer [expr {$strap + $side * 1.2}]
+        set outer [expr {$strap + $side * 1.6}]
         rect m3 [expr {min($x1, $outer)}] 0.25 [expr {max($x2, $outer)}] 1.7
         rect m3 [expr {min($strap, $outer)}] [lindex $d1_band 0] [expr {max($strap, $outer)}] 1.7
 
@@ -249,7 +249,7 @@ proc rf_pair {} {
     pin rs2 m3 [expr {-$x}] [lindex $rs2_band 0] $x [lindex $rs2_band 1]
     set x [expr {$m1_x + $m1_half + 0.13}]
     pin s1 m3 [expr {-$x}] [lindex $s1_band 0] $x [lindex $s1_band 1]
-    set x [expr {$m1_x + $m1_half + 1.73}]
+    set x [expr {$m1_x + $m1_half + 2.13}]
     pin d1 m3 [expr {-$x}] [lindex $d1_band 0] $x [lindex $d1_band 1]
     set x [expr {$ring_outer + 0.145}]
     pin vss m1 [expr {-$x}] [lindex $vss_band 0] $x [lindex $vss_band 1]
