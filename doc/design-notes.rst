@@ -10,10 +10,8 @@ named. Figures are from the schematic unless they are marked extracted.
 Choice of bias
 --------------
 
-M1 and M2 are nfet_01v8 with L = 0.18 um and run at the same current density.
-This section was worked with 32 fingers of 5 um each. The drawn 2.5 um
-fingers moved both devices' points up (Drawn core, Narrow fingers move the
-bias). M2 sits in an isolated p-well tied to its source.
+M1 and M2 are nfet_01v8 with L = 0.18 um, 64 fingers of 2.5 um each, and run
+at the same current density. M2 sits in an isolated p-well tied to its source.
 The ztc bench finds each device's ZTC point for drain current and for
 transconductance as the crossing of its -20 C and 120 C curves. M1 is swept in
 applied gate voltage with a copy of the 8.9 nH input coil in its source leg,
@@ -22,20 +20,38 @@ so the coil's DC drop is part of the curve. M2 is swept in its own VGS.
 =======  ================  ================  ===================  ===========
 Device   ZTC for gm (V)    ZTC for Id (V)    In-circuit bias (V)  Margin (mV)
 =======  ================  ================  ===================  ===========
-M1       0.789             0.930             VG1 = 0.894          35.5
-M2       0.816             0.975             VGS2 = 0.851         35.5
+M1       0.832             1.019             VG1 = 0.948          70.4
+M2       0.857             1.062             VGS2 = 0.881         24.0
 =======  ================  ================  ===================  ===========
 
-(ztc bench at tt, commit c04203b, on the extracted rf_pair.) We sit in the
-upper half of M1's window on purpose. Between the two points the current
-rises with temperature while gm at fixed current falls, and the rising
-current is what holds gm2 against the falling mobility. Moving VG1 up toward
-the Id point flattens the current but lets the gain fall further with
-temperature, so gain change and current change trade directly. At 0.894 V
-the tempco bench at tt gives a gain change of 2.32 dB (limit 2.5) and a
-supply current change of 9.5% (limit 15), which leaves both rows met with a
-thin margin on the gain. About 0.8 dB of the gain change is the interstage
-coil's Q fall and 0.5 dB the output match coil's (Output match, below).
+(ztc bench at tt on the extracted rf_pair, commit 2653669.) Between the two
+points the current rises with temperature while gm at fixed current falls,
+and the rising current is what holds gm2 against the falling mobility.
+Moving VG1 up toward the Id point flattens the current but lets the gain
+fall further with temperature, so gain change and current change trade
+directly. The 2.5 um fingers widened both windows and moved them up by 40 to
+90 mV against the 5 um fingers of the first drawing (Drawn core, Narrow
+fingers move the bias), and the supply current change holds 15% only from
+VG1 of about 0.94 V up. The VG1 tap now sits at 0.953 V (ladder bottom
+resistor 162 um against 125 um), where the tempco bench at tt gives a gain
+change of 2.31 dB (limit 2.5) and a supply current change of 13.5%
+(limit 15), and the supply bench 9.93 mW (limit 11.5). The M2 margin is the
+thinner one, because M2 has no body effect and its VGS sits 33 mV under
+M1's.
+
+========================  ========  ========  ========  ========
+Ladder bottom resistor    145 um    150 um    156 um    162 um
+========================  ========  ========  ========  ========
+VG1 (V)                   0.926     0.933     0.941     0.948
+M1, M2 margin (mV)        91, 10    85, 15    77, 20    70, 24
+Gain change (dB)          1.96      2.03      2.11      2.19
+Current change (%)        19.2      17.3      15.3      13.5
+Power (mW)                8.82      9.17      9.56      9.93
+========================  ========  ========  ========  ========
+
+(ztc, tempco and supply benches at tt on the redrawn pair before the output
+L-match was merged, each a scratch edit of the ladder on commit 716bd57 with the junction generator of cade5a2. The L-match adds about
+0.12 dB to the gain change at 162 um.)
 
 Failures and fixes
 ------------------
@@ -321,9 +337,56 @@ Gain estimate on the L-match
   the 13.49 dB taken on the resistive termination. The reading ratio rose
   about 0.4 dB more than S21 did (the cause was not separated; RFOUT now
   has the L-match behind it as the tap's source), so the worst error at tt is
-  1.62 dB against the 1.5 dB limit. K has not been taken again and the other corners have
-  not been run. With K at the new mean the worst seed at tt would be about
-  1.2 dB, the same seed spread as before.
+  1.62 dB against the 1.5 dB limit. On the merged design (redrawn pair,
+  VG1 at 0.953 V) the detector_law bench at tt gives p = 2.042 against the
+  1.931 taken on commit 77d5140, and with that p the 8 seeds at tt give k_db
+  of 13.07 to 13.84 dB, mean 13.48 dB, and errors of 0.34 to 0.73 dB
+  (``signoff sim signoff/lna.toml detector_law estimate --corner tt
+  --samples 8`` on commit de6e0de). K and p in ``frontend/estimate.py`` are
+  now 13.48 dB and 2.042. The other corners were not run outside the whole
+  run.
+
+On the redrawn pair
+  The L-match was designed on the first drawn pair (5 um fingers) at VG1 =
+  0.894 V. It was kept unchanged when the redrawn pair (Drawn core, Short
+  gate fingers and drawn replica copies) and the raised VG1 tap (Choice of
+  bias) were merged, since the retune figures above showed the coils within
+  one step of their best. The gain peak sits at 2.37 GHz at tt, 2.45 GHz at
+  slow_hot and 2.34 GHz at fast_cold.
+
+  ==========================  =====  ========  =========  =========
+  Merged design               tt     slow_hot  slow_cold  fast_cold
+  ==========================  =====  ========  =========  =========
+  S21 at 2.45 GHz (dB)        15.50  11.84     16.27      17.29
+  Worst S11 (dB)              -12.0  -15.2     -12.9      -8.42
+  Worst S22 (dB)              -18.3  -13.9     -14.4      -12.7
+  Least mu (at 0.1 GHz)       1.019  1.022     1.018      1.017
+  Worst noise figure (dB)     2.79   4.39      2.60       1.90
+  ==========================  =====  ========  =========  =========
+
+  (``signoff sim signoff/lna.toml sparams noise --corner C`` on commit
+  1437534, slow_cold on 2653669, before the d1 and s1 straps were widened,
+  which moved the other corners by 0.05 dB or less.) The
+  tempco bench at tt gives a gain change of 2.31 dB and a supply current
+  change of 13.5%, the supply bench 9.93 mW, and IIP3 at tt is -5.34 dBm
+  (linearity bench on commit 27f7bcb), so the stretch row of -10 dBm is met for the first
+  time. Frozen one at a time, the match coil takes 0.52 dB of the gain
+  change, the interstage coil 0.76 dB and the rest 1.02 dB (tempco bench at
+  tt with ``tempco=0`` on ``xl_load``, ``xl_mid`` and both, scratch edits of
+  commit 1437534). S21 at slow_hot misses the plan's aim of 12.5 dB by
+  0.7 dB, and S11 at fast_cold keeps only 0.42 dB to its -8 dB limit.
+
+Input coil for S11 at fast_cold
+  The input looks capacitive on the merged design, 32.8 - j25.4 ohm at
+  2.45 GHz at fast_cold and 35.5 - j13.7 ohm at tt. A smaller input coil
+  tunes it out (S11 at fast_cold -8.74, -8.97, -9.18 and -9.65 dB at 8.0,
+  7.5, 7.2 and 6.5 nH against -8.46 dB at 8.9 nH), but its DC resistance is
+  part of M1's bias and the replica's switch copies its drop. At 7.5 nH the
+  replica ratio moved from 10.69 to 11.12 and the current change rose from
+  13.5 to 14.4%, and at 6.5 nH the current change reached 15.1%, over its
+  limit (sparams at fast_cold, tempco and ztc at tt, scratch edits of
+  commit 1437534 and of 2653669). The 8.9 nH coil is kept and S11 at
+  fast_cold stays at -8.42 dB.
 
 Earlier outputs
 ~~~~~~~~~~~~~~~
@@ -464,7 +527,7 @@ configuration of kind analog with one row on that leaf alone, which the
 =============  ================  ===========  ===================================
 Leaf           Size or area      Wiring (fF)  Row of its own configuration
 =============  ================  ===========  ===================================
-rf_pair        109.7 x 20.4 um   404.8        gm1 at its bias, at least 30 mS
+rf_pair        2245.2 um2        409.0        gm1 at its bias, at least 30 mS
 bias_ota       29.80 x 38.71 um  120.9        offset from the tap, at most 5 mV
 injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
 envelope_det.  5835 um2                       centre reading, at least 5 mV
@@ -523,9 +586,10 @@ Short gate fingers and drawn replica copies
   Replica copies              6 fingers of each, ratio 64/6 = 10.67
   Gate resistance             2.45 ohm a device (157.0 ohm a finger)
   M1's gate band              m2 of 1.0 um, doubled by m4 of 1.8 um
-  Stack straps and bands      metal3, 1.2 um or more for each half
+  Stack straps and bands      metal3, 1.6 um for d1 and s1, 1.45 um or more elsewhere
   Vias                        3 via cuts a stripe, 84 via2 cuts under d2
-  Size, wiring                109.7 x 20.4 um, 404.8 fF
+  Size, wiring                109.7 x 20.4 um, 404.8 fF (2245.2 um2 and
+                              409.0 fF with the straps widened, commit 1437534)
   ==========================  ==============================================
 
   The finger resistance is a licon (152 ohm) and an mcon (9.3 ohm) at each
@@ -547,28 +611,38 @@ Short gate fingers and drawn replica copies
   at 120 C (0.93 and 2.27 mA/um, 0.097 and 0.16 mA a cut), which is our
   assumption, since no derating is published with them. The stack carries
   up to 4.5 mA, 2.25 mA in each half of M1 and each side of M2, so every
-  metal3 strap and band of d1, s1, d2 and s2 is 1.2 um wide or more (2.7 mA)
-  and each port is taken at the middle of its band. The d1 strap was
-  0.55 um of met3 for about 1.75 mA before, 3.2 mA/um. Each drain or source
-  stripe carries two fingers, 0.14 mA, through three via cuts (0.29 mA), and
+  metal3 strap and band of d1, s1, d2 and s2 was drawn 1.2 um wide or more
+  (2.7 mA). With VG1 raised to 0.953 V (Choice of bias) the core carries
+  about 5.3 mA at 120 C at tt (tempco bench, 5.83 mA of supply current less
+  the replica and bias), 2.65 mA a half, so the d1 and s1 bands and the d1
+  straps are now 1.6 um (3.6 mA), and the d1 and s1 horizontal plates over
+  each M1 row are 1.45 um (3.3 mA). Each port is taken at the middle of its
+  band. The d1 strap was 0.55 um of met3 for about 1.75 mA before,
+  3.2 mA/um. Each drain or source stripe carries two fingers, 0.17 mA at
+  5.3 mA, through three via cuts (0.29 mA), and
   M2's drain plate reaches metal3 through 84 via2 cuts, 54 uA each.
 
   The replica's current against the core's stack current, from the
-  operating point of the ztc bench on the extracted pair (commit 1885397):
+  operating point of the ztc bench on the extracted pair with VG1 at
+  0.953 V (tt on commit 2653669, the other corners on 27f7bcb, which differ
+  only in the model bench and the estimate's constants):
 
   ==========  =============  ================  =====
   Corner      Core (mA)      Replica (mA)      Ratio
   ==========  =============  ================  =====
-  tt          3.630          0.3396            10.69
-  slow_hot    3.321          0.3048            10.89
-  slow_cold   2.284          0.2063            11.07
-  fast_cold   4.844          0.4912            9.86
+  tt          4.973          0.4651            10.69
+  slow_hot    4.376          0.4014            10.90
+  slow_cold   3.533          0.3166            11.16
+  fast_cold   6.323          0.6458            9.79
   ==========  =============  ================  =====
 
-  The ratio spans 9.86 to 11.07 over the corners against 10.67 drawn, and
-  its cause was not separated. Note that the core draws 4.84 mA at
-  fast_cold, above the 4.5 mA the straps were sized for, which their
-  2.7 mA a half still covers.
+  The drawn ratio is 10.67, and the measured one spans 9.79 to 11.16 over
+  the corners, as it did at the first bias (9.86 to 11.07, commit 1885397).
+  Its cause was not separated. The copies sit at other drain voltages than
+  the core (the replica M2 is a diode, and the core's M2 has 1.06 to 1.26 V
+  across it), and the enable switch copies the input coil's drop only
+  approximately. The core's 6.32 mA at fast_cold is at -20 C, where the
+  straps' limit is higher than at 120 C.
 
 Narrow fingers move the bias
   On the extracted pair of commit 1885397 gm1 at VG1 = 0.897 V is 29.80 mS
@@ -599,13 +673,22 @@ Narrow fingers move the bias
   Worst S22 (dB)             -16.1  -16.1     -16.6      -14.6
   =========================  =====  ========  =========  =========
 
-  At tt the tempco bench gives a gain change of 1.59 dB and a supply
-  current change of 29.3%, the supply bench 7.29 mW, and the ztc margins
-  are 65.7 mV for M1 and -10.7 mV for M2 (35.5 mV each before). These are
-  listed in ``signoff/pending``. Not fixed yet. From the windows above, the
-  bias tap would have to rise by about 45 mV to centre both again, which
-  changes the current, the gain and the power, while the output match is
-  being redesigned at the same time.
+  At tt the tempco bench gave a gain change of 1.59 dB and a supply current
+  change of 29.3%, the supply bench 7.29 mW, and the ztc margins were
+  65.7 mV for M1 and -10.7 mV for M2 (35.5 mV each before), so ztc_m2 and
+  supply_tempco failed. The windows are a property of the kit's model at
+  2.5 um: at VDS = 0.7 V and tt a scratch sweep of one device per finger
+  width put the points at 0.856 and 1.058 V for 2.5 um, 0.866 and 1.064 V
+  for 3 um, 0.844 and 1.018 V for 4 um and 0.820 and 0.974 V for 5 um, and
+  no finger both inside the 5 um bin and under 3 ohm of gate fits (a 5 um
+  finger contacted at both ends is 5.9 ohm a device). The fix is in the
+  bias: the VG1 tap rose from 0.894 to 0.953 V (Choice of bias), and
+  rf_pair's own gm row now measures M1 at that bias, 0.948 V on the gate,
+  34 mV on the source and 0.59 V on the drain, where the schematic reads
+  33.5 mS at slow_hot and the 30 mS limit still sits 10% under it. The
+  planted ladder fault now swaps the digits of the top resistor (24 um
+  against 42 um), which lifts VG1 to 1.038 V, past M1's Id point (ztc bench
+  at tt with the patch applied, M1 margin -18.1 mV).
 
 Isolated p-well left floating
   The first LVS of the redrawn pair found M2's p-well as a net of its own.
@@ -686,7 +769,7 @@ Junction area of the extracted leaves
   own gate edge. Every capacitor and every other line stays as Magic wrote
   it. The generator stops on anything it can't account for: diffusion on a
   net without a label, a terminal on a net with no drawn diffusion of its
-  type, drawn diffusion that no terminal touches, a net over two bulks, a
+  type, drawn diffusion that no terminal touches, a net over two bulks that no deep n-well separates, a
   perimeter shorter than its gate edge, a multiplied instance, or a device it
   has no rule for. It names no device and counts none, so it follows rf_pair
   as drawn as long as every diffusion net carries a port label.
@@ -726,6 +809,29 @@ Junction area of the extracted leaves
   on the drawn junctions give a mean k_db of 13.54 dB and errors of 0.32 to
   0.82 dB (the same command with the row's samples). The estimate's
   constants (13.49 dB, from commit 77d5140) were not taken again here.
+
+  On the redrawn pair the replica's middle node rs2 is the drain of the M1
+  copy on the substrate and the source of the M2 copy in M2's isolated
+  p-well, one net over two bulks, which the generator first refused. It now
+  splits an n diffusion by the deep n-well it sits in and names that part's
+  bulk after the one net that the well's p-taps carry (s2 here), so each
+  part goes to the terminals on that bulk. ``make junctions`` on commit
+  1437534 prints, for the redrawn pair:
+
+  =================  =========  ===========  ===========  ===========  ===========
+  Net                Terminals  Magic's      Magic's      Drawn        Drawn
+                                area (um2)   perimeter    area (um2)   perimeter
+                                             (um)                      (um)
+  =================  =========  ===========  ===========  ===========  ===========
+  s1 (rfin)          72         65.18        417.14       33.85        217.08
+  s2, in s2's well   68         61.39        391.61       31.33        200.06
+  d1                 64         28.80        183.04       28.80        183.04
+  d2, in s2's well   64         28.80        183.04       28.80        183.04
+  rd2, in s2's well  10         8.83         57.06        5.23         34.18
+  rs2, in s2's well  10         14.78        96.82        5.23         34.18
+  rs2, substrate     10         3.60         22.88        5.23         34.18
+  rs1                10         9.55         62.64        5.23         34.18
+  =================  =========  ===========  ===========  ===========  ===========
 
   The injector_caps note first gave 3.7 to 6.0% of the divider to the
   doubled junction. That share came from a copy of Magic's netlist with the
@@ -842,8 +948,18 @@ Crossings outside CI
 ``make crossings`` runs sparams, noise, stability, function and estimate (8
 seeds) at the ten crossings of ``crossings/crossings.toml`` through signoff's
 own corner set-up, on the four extracted leaves, and writes
-``doc/crossings.rst``. The table there comes from the run on commit 77d5140
-(the circuits of this design). None of it is in CI.
+``doc/crossings.rst``. ``CROSSING_BENCHES`` narrows the benches, and the
+generated file names the command. None of it is in CI.
+
+The table in ``doc/crossings.rst`` now comes from ``make crossings
+CROSSING_BENCHES="sparams noise stability"`` on commit 27f7bcb, the output
+L-match with the redrawn pair and VG1 at 0.953 V. Every row is met at every
+crossing. The tightest are S21 of 11.31 dB at ff_hot and 11.48 dB at fs_hot,
+S11 of -9.41 dB at fast_cold_low, and noise figure 4.38 dB at fs_hot and
+4.30 dB at slow_hot_high, which miss the 4.0 dB stretch aim that CI judges
+at tt only. Function and estimate were not run at the crossings on this
+design. The bullets below are from the run on commit 77d5140, the resistive
+output with the 5 um pair.
 
 * S21, S11, S22, mu, noise figure, stability, start-up and every reading's
   settling are met at every crossing. The tightest are S21 of 10.88 dB and

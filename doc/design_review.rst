@@ -6,9 +6,12 @@ second set of cases was raised later from the plan and the specification
 alone. The table keeps each finding with the case that shows it, how serious
 it is, what we changed, and the bench or test that now covers it. Findings
 R1 to R9 come from the first review (Design review of the plan), C1 to C3
-from the second, and V1 to V13 from the review of the first cut (Design review
-of the plan, section Review of the first cut). A bench named here is in ``signoff/lna.toml``; "every
-corner" means tt, slow_hot, slow_cold and fast_cold.
+from the second, V1 to V13 from the review of the first cut (Design review
+of the plan, section Review of the first cut), and W1 to W6 from the review
+of the drawn core (same document, section Review of the drawn core). W7 to
+W14 of that review concern the gain test and are not in this table yet. A
+bench named here is in ``signoff/lna.toml``; "every corner" means tt,
+slow_hot, slow_cold and fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -119,28 +122,29 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
      - The output looked into 4.0 + j30.8 ohm at 2.45 GHz at tt, S22 was -0.84
        to -1.45 dB over the band at every corner, and S21 peaked near 2.1 GHz.
      - serious
-     - The plan's L-match was not built: a matched drain near 500 ohm put S21
-       about 10 dB above its target (Design notes, Output match). A 56 ohm
-       res_high_po across the load tank sets the drain resistance near 50 ohm,
-       and a 9.8 pF block takes it to RFOUT with no coil in the signal path.
+     - At first a 56 ohm res_high_po across the load tank with a 9.8 pF block,
+       because a matched drain near 500 ohm put S21 about 10 dB above its
+       target. Since W2 the output is the plan's L-match from a 175 ohm drain
+       (Design notes, Output match).
      - sparams bench, the project's s22 row at every corner
    * - V2
      - With the output matched and the load coil carrying 35 to 65% of the drain
        conductance, the coil's Q fall alone moves the gain 0.8 to 1.5 dB over
        temperature.
      - serious
-     - The 56 ohm res_high_po of V1 carries about 98% of the drain
-       conductance.
+     - The L-match's shunt coil carries about 23% of the drain conductance at
+       27 C, and its Q fall is worth 0.52 dB of gain change at tt. A 1.5 pF
+       middle-node bypass degenerates M2 and pays for it (W3).
      - gain_tempco row, and one tempco run at tt with the load coil's Q held at
        its 27 C value (Design notes, Output match)
    * - V3
      - A match Q near 4 loses S22 at slow_hot to the MIM's cap-low corner and
        the drain's rising conductance.
      - moderate
-     - There is no match network left to have a Q: the drain resistor of V1
-       looks back near 50 ohm, and the 9.8 pF block's reactance is about
-       7 ohm, so the MIM corner barely moves S22.
-     - s22 row at slow_hot, and tt with the passives low and high in
+     - The match Q is 1.58 (175 ohm drain), and the coil sits 5% above
+       resonance so that the MIM corner's S22 error is shared between slow_hot
+       and fast_cold. Worst S22 is -12.7 dB (fast_cold) on the merged design.
+     - s22 row at every corner, and tt with the passives low and high in
        ``doc/crossings.rst``
    * - V4
      - With the preamp's gate at VDB, reading A ran from 4.9 mV at slow_hot to
@@ -222,3 +226,59 @@ corner" means tt, slow_hot, slow_cold and fast_cold.
      - The ladder is the subcircuit bias_ladder, which ztc_bias and the
        stability bench both use.
      - stability bench
+   * - W1
+     - M1 and M2's gates were 5 um fingers of L = 0.18 with one contact each,
+       16 to 19 ohm a device, which no bench simulated; 19 ohm on each gate
+       takes NF at slow_hot from 4.58 to 5.18 dB.
+     - serious
+     - 64 fingers of 2.5 um a device, contacted at both ends, 2.45 ohm a
+       device. lna_core carries it as rgate1 and rgate2, and the model as
+       series gate resistors with their noise. NF is 2.79 dB at tt and
+       4.39 dB at slow_hot on the merged design. The 2.5 um fingers moved the
+       ZTC windows up, so the VG1 tap went from 0.894 to 0.953 V (Design
+       notes, Narrow fingers move the bias).
+     - ``tests/test_gate_resistance.py`` (recomputes the resistance from
+       ``layout/core.tcl``), noise_figure row at every corner, the crossings
+       in ``doc/crossings.rst``
+   * - W2
+     - The output L-match of the specification was not built; the load got
+       i^2 x 13.9 ohm of the drain current against i^2 R_d / 4.
+     - moderate
+     - Series MIM to RFOUT and shunt coil at the drain from a 175 ohm drain,
+       a 254 ohm res_high_po carrying the rest of its conductance (Design
+       notes, Output match).
+     - sparams bench (s21, s11, s22, rf_stability rows) at every corner
+   * - W3
+     - The L-match's shunt coil carries its Q fall into the gain: about
+       2.69 dB of gain change at tt by hand at a 150 ohm drain.
+     - serious
+     - The middle-node bypass went from 3.1 to 1.5 pF, whose degeneration of
+       M2 pays for the match coil's 0.52 dB. Gain change 2.31 dB at tt, split
+       with each coil's Q frozen (Design notes, Output match).
+     - gain_tempco row, tempco runs with ``tempco=0`` on the coils
+   * - W4
+     - The replica copies that set the supply current and VG2 were not drawn.
+     - serious
+     - Six 2.5 um fingers of each device in the rows of rf_pair, with their
+       own end dummies; replica_mirror keeps its load, switch and wiring. The
+       measured ratio is 9.79 to 11.16 over the corners against 10.67 drawn
+       (Design notes, Drawn core).
+     - LVS of rf_pair in ``signoff/rf_pair.toml``, the ztc bench's
+       replica_ratio, supply_tempco and ztc rows
+   * - W5
+     - Magic's extraction carried about 28 um2 of junction on rfin and 32 um2
+       on the divider's node n that are not drawn.
+     - moderate
+     - ``make junctions`` sets each net's junction to the drawn diffusion,
+       measured in the GDS, and the configurations simulate that netlist
+       through ``extracted``. It is worth up to 2.4 dB of S11 and 2.0 to 2.9%
+       of the divider (Design notes, Junction area of the extracted leaves).
+     - ``tests/test_junctions.py``, LVS and extraction of rf_pair and
+       injector_caps
+   * - W6
+     - 3.2 dB of NF at tt scales to 5.05 dB at slow_hot and 5.20 dB at the fs
+       hot crossing on the drawn core.
+     - moderate
+     - NF at tt is 2.79 dB with the gate resistance; 4.39 dB at slow_hot and
+       4.38 dB at fs_hot (``make crossings`` on this design).
+     - noise_figure row at every corner, ``doc/crossings.rst``
