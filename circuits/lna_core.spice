@@ -24,14 +24,15 @@ rgate2 g2 gate2 2.45
 
 * interstage tank, about 7 kohm of poly across the coil
 * The coil is tuned with the drawn rf_pair's drain capacitance and the
-* degenerated M2 below, which puts the gain peak at 2.42 GHz at tt. A peak
-* under the band centre rises toward it when hot and holds part of the gain.
+* degenerated M2 below, which puts the gain peak at 2.37 GHz at tt and
+* 2.45 GHz at slow_hot. A peak under the band centre rises toward it when hot
+* and holds part of the gain.
 xl_mid d1 mid vss coil ind=13.5n
 xr_mid d1 mid vss sky130_fd_pr__res_high_po w=1.41 l=30
 * 1.5 pF leaves 42 ohm under M2's source. The degeneration flattens M2's gm
 * over temperature and pays for the L-match's coil term (2.32 dB of gain
-* change at tt against 2.74 dB with 3.1 pF). Less bypass costs S11 at
-* fast_cold.
+* change at tt against 2.74 dB with 3.1 pF, on the first drawn pair). Less
+* bypass costs S11 at fast_cold.
 xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 * M2 gate coupling and bias

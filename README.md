@@ -3,7 +3,7 @@
 lubra-front is the receive front end of a low-power 2.45 GHz radio on SKY130.
 A common-gate nfet_01v8 (M1) takes the 50 ohm input at its source, and a
 common-source nfet_01v8 (M2) stacked on top of it reuses the same drain
-current. Both devices are biased between their zero-temperature-coefficient
+current and drives the 50 ohm output through an L-match from a 175 ohm drain. Both devices are biased between their zero-temperature-coefficient
 points for drain current and for transconductance, so the gain and the supply
 current hold from -20 to 120 C without a trim. A test mode lets a production
 tester read the gain with a DC voltmeter: a tone on its own pin is sent either
@@ -97,16 +97,13 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B), wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.49 dB and p = 1.931.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.48 dB and p = 2.042.
 
 K and p are design constants taken at tt from the detector_law bench and the
 8 seeds of the estimate bench, the same runs that `signoff run` makes there,
 made with `signoff sim signoff/lna.toml detector_law estimate --corner tt
---samples 8` on commit 77d5140 with the four leaves extracted (see
-`frontend/estimate.py`), so the tester never needs to know the corner. They
-were not taken again after the bias OTA and the routed decoder changed, and
-the estimate at tt still reads within 1.00 dB (`make test` on commit
-5a5c325).
+--samples 8` on commit de6e0de with the four leaves extracted (see
+`frontend/estimate.py`), so the tester never needs to know the corner.
 
 ## Set-up
 
@@ -134,9 +131,17 @@ only after `source .venv/bin/activate`.
 
 `make crossings` runs sparams, noise, stability, function and estimate (8
 seeds) at the crossings of `crossings/crossings.toml`, a configuration outside
-`signoff/` that CI never runs, and writes `doc/crossings.rst`. `make cap-term` runs the
+`signoff/` that CI never runs, and writes `doc/crossings.rst`;
+`CROSSING_BENCHES="sparams noise stability"` narrows the benches, and the
+generated file names the command that made it. `make cap-term` runs the
 estimate bench at tt with the resistors low and the capacitors high, which set
 against the tt_low crossing gives the estimate's capacitor-corner term.
+
+`make junctions` writes the netlists of rf_pair and injector_caps that every
+configuration simulates: Magic's extraction with each net's junction area
+and perimeter set to the diffusion drawn in the GDS (`frontend/junctions.py`,
+run with `$PYTHON_EXE`, which needs the klayout module). The bench targets,
+`make signoff` and the crossings build them first.
 
 `make logic` runs the decoder's self-checking testbench and its reset test in
 Icarus, on the RTL and on a Yosys netlist of kit cells. `make flow` takes the
