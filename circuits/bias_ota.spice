@@ -33,11 +33,11 @@ xm_inn4 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.3
 * W/L = 16 at L = 0.75 holds the diode's drain at 0.44 V at ss, 1.62 V and
 * -20 C, where the inp unit has the least drain voltage. L = 1 hardly lowered
 * the offset and slowed the start-up by 15 ns.
-* The diode is 3% narrower than an output unit. Its drain sits 0.46 V below
-* the output at ss, 1.62 V and -20 C and 0.13 V above it at ff, 1.98 V and
-* 120 C, and the skew centres the offset between those two ends, within
-* 3.9 mV.
-xm_load_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=11.64 l=0.75 ad=3.38 as=3.38 pd=23.86 ps=23.86
+* The diode is 4.5% narrower than an output unit. With VG1 at its 0.95 V
+* tap, the diode's drain sits 0.51 V below the output at ss, 1.62 V and
+* -20 C and 0.07 V above it at ff, 1.98 V and 120 C, and the skew centres
+* the offset between those two ends, within 4.7 mV.
+xm_load_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=11.46 l=0.75 ad=3.32 as=3.32 pd=23.5 ps=23.5
 xm_load_out1 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm_load_out2 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm_load_out3 out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1079,6 +1079,17 @@ corners (signoff run of commit 5a5c325). The cost is start-up, 34.7 to
 9 mV at enable, and phase margin, 65.4 to 68.0 deg
 against 74.1 to 76.5 deg, both well inside their limits.
 
+The VG1 tap was later raised to 0.953 V for the 2.5 um fingers (commit
+cade5a2), and ``signoff/bias_ota.toml`` was not run again on that change. The
+clean-clone run of commit 9f4a85f then failed it: -5.54 mV at slow_cold_low
+against +3.31 mV at ff_hot_high, because the diode's drain now sits 0.51 V
+under the output at the cold end and only 0.07 V over it at the hot one.
+Narrowing the diode from 3% to 4.5% under an output unit (11.46 um) centres
+the two ends again, at -4.67 and +4.60 mV, with +4.52 mV at tt_hot_high and
+at most 1.24 mV at the other corners (``signoff run signoff/bias_ota.toml``
+on the working tree after 9f4a85f, SIGNOFF PASS). The margin at the two ends
+is 0.33 mV, thin, and a further raise of the tap needs this row run again.
+
 Estimate after the bias OTA and the routed decoder
 --------------------------------------------------
 

@@ -440,7 +440,7 @@ proc bias_ota {} {
     # mirror load, diode between the outputs: O O D O O
     set load_y 10.8
     set units {}
-    foreach x {-5.6 -2.8 0 2.8 5.6} w {12 12 11.64 12 12} name {load1 load2 diode load3 load4} {
+    foreach x {-5.6 -2.8 0 2.8 5.6} w {12 12 11.46 12 12} name {load1 load2 diode load3 load4} {
         lappend units [mos $name $pf8 $x $load_y $w 0.75 1]
     }
     rect nwell -6.975 [expr {$load_y - 7.095}] 6.975 [expr {$load_y + 7.095}]

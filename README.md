@@ -70,7 +70,7 @@ The same run signs off each leaf's own configuration (`signoff/rf_pair.toml`,
 `bias_ota.toml`, `injector_caps.toml`, `envelope_detector.toml`): zero DRC
 errors, an LVS match, capacitance extraction and its own row, all SIGNOFF
 PASS. The bias OTA's offset row also holds at 120 C and 1.98 V and at -20 C
-and 1.62 V (3.8 to 3.9 mV against 5 mV). The planted faults
+and 1.62 V (4.5 to 4.7 mV against 5 mV, after the diode skew was reset for the raised VG1 tap). The planted faults
 ladder_digits_swapped (caught by ztc_m1), reading_selects_swapped (caught by
 logic_bench), replica_top_tenfold (caught by s21) and dummy_gate_floating
 (caught by rf_pair's LVS) are all caught.
