@@ -24,7 +24,7 @@ LIBERTY_fast := $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
 CROSSING_BENCHES := sparams noise stability function estimate
 
-.PHONY: all venv test pytest signoff plots touchstone layout junctions picture logic flow decoder-netlist crossings cap-term records $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
+.PHONY: all venv test pytest signoff plots touchstone layout junctions picture logic flow decoder-netlist crossings cap-term substitutions records $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -129,6 +129,15 @@ cap-term: venv junctions
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml estimate --corner tt_low_cap_high -j 2 --out build/crossings/tt_low_cap_high > build/crossings-tt_low_cap_high.log 2>&1
 	cat build/crossings/tt_low_cap_high/spec/table.md
+
+# The estimate at tt and slow_hot with one part of the test mode made ideal at a
+# time, each in its own copy of the project under build/substitutions, since
+# only a copy may change the drawn leaves' netlists. Every variant runs even
+# when one fails, and the table then lists the missing runs and the target fails.
+SUBSTITUTION_JOBS ?= 1
+substitutions: venv junctions
+	-$(PYTHON) -m frontend.substitutions run --jobs $(SUBSTITUTION_JOBS)
+	$(PYTHON) -m frontend.substitutions table doc/substitutions.rst
 
 # model records outside CI: the model bench at the corners, over temperature and
 # over supply at tt, and the linearity bench at tt, written to doc/model_records.rst
