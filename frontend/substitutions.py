@@ -535,9 +535,15 @@ def run_variant(variant, measured, jobs):
     for edit in variant.edits:
         getattr(copy, edit)()
     runs = os.path.abspath(os.path.join(folder, "runs"))
+    write(os.path.join(folder, "source.txt"), source() + "\n")
     seconds = simulate(copy.project, CONFIG, [BENCH], runs, os.path.join(folder, "sim.log"), jobs)
     write(os.path.join(folder, "cpu.txt"), f"{seconds:.1f}\n")
+    check_runs(variant, folder)
 
+
+def check_runs(variant, folder):
+    """The deck check of each corner's run, written to checks.txt beside the runs."""
+    runs = os.path.abspath(os.path.join(folder, "runs"))
     reference = read(BENCH_DECK)
     lines = []
     for corner in CORNERS:
@@ -586,12 +592,21 @@ def run_log(runs, bench, corner):
     return os.path.join(runs, "spec", bench, corner, "run.log")
 
 
-def run_figures(runs, bench, corner):
+def run_text(runs, bench, corner):
+    """What a run printed: ngspice's log, and its post script's where the bench has one."""
     path = run_log(runs, bench, corner)
+    text = read(path)
+    post = os.path.join(os.path.dirname(path), "post.log")
+    if os.path.exists(post):
+        text += "\n" + read(post)
+    return text
+
+
+def run_figures(runs, bench, corner):
     try:
-        return parse_figures(read(path))
+        return parse_figures(run_text(runs, bench, corner))
     except OSError as error:
-        raise SpiceDataError(f"cannot read {path}: {error}") from error
+        raise SpiceDataError(f"cannot read the log of {bench} at {corner} in {runs}: {error}") from error
 
 
 def read_checks(root, variant):
@@ -606,6 +621,19 @@ def read_checks(root, variant):
     if not notes and not problems:
         problems.append(f"empty deck check ({path})")
     return problems, notes
+
+
+def origins(root, variants=VARIANTS):
+    """What the runs were made on, once if every variant shares it."""
+    found = {}
+    for variant in variants:
+        try:
+            found[variant.name] = read(os.path.join(root, variant.name, "source.txt")).strip()
+        except OSError:
+            found[variant.name] = "an unrecorded tree"
+    if len(set(found.values())) == 1:
+        return found[variants[0].name]
+    return "; ".join(f"{name} on {text}" for name, text in found.items())
 
 
 def read_cpu(root, name):
@@ -636,9 +664,10 @@ def gather(root, variants=VARIANTS):
     missing = []
     for variant in variants:
         for corner in CORNERS:
-            path = run_log(os.path.join(root, variant.name, "runs"), BENCH, corner)
+            runs = os.path.join(root, variant.name, "runs")
+            path = run_log(runs, BENCH, corner)
             try:
-                figures = parse_figures(read(path))
+                figures = parse_figures(run_text(runs, BENCH, corner))
             except OSError:
                 missing.append((variant.name, corner, f"no run log {path}"))
                 continue
@@ -697,14 +726,14 @@ def accounting(rows, kind):
     single = [row for row in rows if row["variant"].name not in ("as_built", "all")]
     for row in single:
         drift = row[f"{kind}_drift"]
-        lines.append((f"term: {row['variant'].label}", None if drift is None else -drift))
+        lines.append((f"share: {row['variant'].label}", None if drift is None else -drift))
     explained = [value for _, value in lines[1:]]
     total = None if None in explained else sum(explained)
     left = difference(every[f"{kind}_slow_hot"], every[f"{kind}_tt"])
     drift_all = every[f"{kind}_drift"]
     interaction = None if total is None or drift_all is None else -drift_all - total
-    lines.append(("sum of the terms", total))
-    lines.append(("interaction of the terms", interaction))
+    lines.append(("sum of the shares", total))
+    lines.append(("interaction of the parts", interaction))
     lines.append(("left with every part ideal", left))
     lines.append(("error at slow_hot, as built", base[f"{kind}_slow_hot"]))
     return lines
@@ -782,9 +811,11 @@ def render(results, missing, measured, origin, checks, cpu, variants=VARIANTS):
     else:
         lines += [
             "The as-built error at slow_hot is split below into the error that tt",
-            "itself reads, the part that each term takes off once K is taken again",
-            "at tt, the terms' interaction (the all-ideal row against their sum) and",
-            "what is left with every part ideal. The lines add up to the last one.",
+            "itself reads, each part's share (what making it ideal takes away once K",
+            "is taken again at tt), the interaction of the parts (the all-ideal row",
+            "against the sum of the shares) and what is left with every part ideal.",
+            "The error at tt, the sum of the shares, the interaction and what is left",
+            "add up to the as-built error at slow_hot.",
             "",
         ]
         header = ["Line", "Error (dB)", "Offset-free (dB)"]
@@ -855,6 +886,7 @@ def main(argv=None):
     run = actions.add_parser("run")
     run.add_argument("variants", nargs="*", metavar="VARIANT", help=", ".join(BY_NAME))
     run.add_argument("--jobs", type=int, default=1, help="cores for each signoff sim")
+    run.add_argument("--reuse-loads", action="store_true", help="take din's load and C_N from the last load runs")
     table = actions.add_parser("table")
     table.add_argument("output")
     options = parser.parse_args(argv)
@@ -866,8 +898,7 @@ def main(argv=None):
     try:
         if options.action == "run":
             os.makedirs(ROOT, exist_ok=True)
-            write(os.path.join(ROOT, "source.txt"), source() + "\n")
-            measured = measure(options.jobs)
+            measured = read_loads() if options.reuse_loads else measure(options.jobs)
             status = 0
             for name in options.variants or list(BY_NAME):
                 try:
@@ -879,7 +910,7 @@ def main(argv=None):
 
         measured = read_loads()
         results, missing = gather(ROOT)
-        origin = read(os.path.join(ROOT, "source.txt")).strip()
+        origin = origins(ROOT)
         checks = {variant.name: read_checks(ROOT, variant) for variant in VARIANTS}
         cpu = {name: read_cpu(ROOT, name) for name in ["loads"] + list(BY_NAME)}
         write(options.output, render(results, missing, measured, origin, checks, cpu))

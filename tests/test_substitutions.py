@@ -203,6 +203,8 @@ def write_run(root, variant, corner, va, vb, offset, s21):
     folder = os.path.join(root, variant, "runs", "spec", "estimate", corner)
     os.makedirs(folder)
     with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("vsupply#branch -0.00552405\nNo. of Data Rows : 151019\n")
+    with open(os.path.join(folder, "post.log"), "w") as handle:
         handle.write(case("substitution_run.log").format(va=va, vb=vb, offset=offset, s21=s21))
 
 
@@ -244,8 +246,8 @@ def test_terms_and_account(tmp_path):
     assert rows[2]["error_drift"] is None
 
     lines = dict(accounting(rows, "error"))
-    assert lines["term: square-law detector, no offset"] == pytest.approx(change_tt - change_hot)
-    assert lines["sum of the terms"] is None
+    assert lines["share: square-law detector, no offset"] == pytest.approx(change_tt - change_hot)
+    assert lines["sum of the shares"] is None
     assert lines["error at slow_hot, as built"] == pytest.approx(results[("as_built", "slow_hot")]["error"])
     assert lines["left with every part ideal"] == pytest.approx(4.0 - 10 * 0.60206)
 
@@ -272,7 +274,7 @@ def test_account_adds_up(tmp_path):
     results, _ = gather(root, variants)
     lines = accounting(terms(results, variants), "error")
     values = dict(lines)
-    parts = ["error at tt, as built", "sum of the terms", "interaction of the terms", "left with every part ideal"]
+    parts = ["error at tt, as built", "sum of the shares", "interaction of the parts", "left with every part ideal"]
     assert sum(values[name] for name in parts) == pytest.approx(values["error at slow_hot, as built"])
 
 
