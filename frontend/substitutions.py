@@ -522,10 +522,27 @@ def read_loads(root=ROOT):
     return measured
 
 
-def simulated_deck(runs, bench, corner):
-    """The deck that ngspice ran, with the cells that signoff wrote beside it."""
+INCLUDE = re.compile(r"""^[ \t]*\.include[ \t]+["']?([^"'\s]+)["']?[ \t]*$""", re.IGNORECASE | re.MULTILINE)
+
+
+def inlined(text, folder, project):
+    """TEXT with each .include of a file inside PROJECT replaced by that file, relative paths taken from FOLDER."""
+    inside = os.path.abspath(project) + os.sep
+
+    def expand(match):
+        path = os.path.abspath(os.path.join(folder, match.group(1)))
+        if not path.startswith(inside):
+            return match.group(0)
+        return read(path)
+
+    return INCLUDE.sub(expand, text)
+
+
+def simulated_deck(runs, bench, corner, project):
+    """The deck that ngspice ran, with the cells that signoff wrote beside it and the copy's files they include."""
     folder = os.path.join(runs, "spec", bench, corner)
-    return read(os.path.join(folder, "run.sp")) + "\n" + read(os.path.join(folder, "cells.spice"))
+    texts = [read(os.path.join(folder, name)) for name in ("run.sp", "cells.spice")]
+    return "\n".join(inlined(text, folder, project) for text in texts)
 
 
 def run_variant(variant, measured, jobs):
@@ -548,7 +565,8 @@ def check_runs(variant, folder):
     lines = []
     for corner in CORNERS:
         try:
-            problems, notes = check_deck(variant, simulated_deck(runs, BENCH, corner), reference)
+            problems, notes = check_deck(variant, simulated_deck(runs, BENCH, corner, os.path.join(folder, "project")),
+                                         reference)
         except (SpiceDataError, OSError) as error:
             problems, notes = [str(error)], []
         lines += [f"{corner} ok {note}" for note in notes]

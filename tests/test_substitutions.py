@@ -187,6 +187,19 @@ def test_ideal_parts_in_the_copy(tmp_path):
     assert tran_steps(deck)[0][1] == pytest.approx(tran_steps(read(os.path.join(ROOT, substitutions.BENCH_DECK)))[0][1] / 2)
 
 
+def test_included_netlists_of_the_copy_are_read(tmp_path):
+    project = tmp_path / "project"
+    (project / "substitution").mkdir(parents=True)
+    (project / "substitution" / "cell.spice").write_text(".subckt cell a b\nbsquare a b v = 1\n.ends cell\n")
+    run = tmp_path / "runs"
+    run.mkdir()
+    text = f'* run\n.include "{project}/substitution/cell.spice"\n.include /opt/pdk/models.spice\n.include cells.spice\n'
+    deck = substitutions.inlined(text, str(run), str(project))
+    assert "bsquare a b v = 1" in deck
+    assert ".include /opt/pdk/models.spice" in deck
+    assert ".include cells.spice" in deck
+
+
 def test_an_edit_left_out_or_put_in_is_a_problem(tmp_path):
     reference = read(os.path.join(ROOT, substitutions.BENCH_DECK))
     deck = assembled(scratch(tmp_path, BY_NAME["as_built"]), "tt")
