@@ -840,6 +840,17 @@ def render(results, missing, measured, origin, checks, cpu, variants=VARIANTS):
         body = [[name, cell(value), cell(value_free)] for (name, value), (_, value_free) in zip(raw, free)]
         lines += rst_table(header, body)
         lines.append("")
+        values = dict(raw)
+        if None not in values.values():
+            lines += [
+                f"As built, slow_hot reads {values['error at slow_hot, as built']:.2f} dB against "
+                f"{values['error at tt, as built']:.2f} dB at tt.",
+                f"The parts made ideal one at a time account for {values['sum of the shares']:.2f} dB of the",
+                f"difference and their interaction for {values['interaction of the parts']:.2f} dB. With every "
+                f"part ideal, {values['left with every part ideal']:.2f} dB",
+                "is still left between slow_hot and tt.",
+                "",
+            ]
 
     lines += ["Readings", "--------", ""]
     header = ["Part made ideal", "Corner", "V_A (mV)", "V_B (mV)", "No tone (mV)", "S21 (dB)", "Estimate (dB)"]

@@ -292,6 +292,9 @@ def test_account_adds_up(tmp_path):
     values = dict(lines)
     parts = ["error at tt, as built", "sum of the shares", "interaction of the parts", "left with every part ideal"]
     assert sum(values[name] for name in parts) == pytest.approx(values["error at slow_hot, as built"])
+    checks = {variant.name: ([], []) for variant in variants}
+    text = render(results, [], None, {}, checks, {}, variants)
+    assert f"As built, slow_hot reads {values['error at slow_hot, as built']:.2f} dB" in text
 
 
 def test_reading_below_zero_is_missing(tmp_path):
