@@ -820,7 +820,8 @@ def render(results, missing, measured, origin, checks, cpu, variants=VARIANTS):
         "error_change_tt", "error_change_slow_hot", "free_error_change_slow_hot", "error_drift",
         "free_error_drift")] for row in rows if row["variant"].name != "as_built"]
     lines += rst_table(header, body)
-    lines += ["", "All figures are changes in dB.", ""]
+    lines += ["", "All figures are changes in dB. The tone's row keeps the drawn detector, so its",
+              "change holds the detector's law at the lower level as well as the LNA's compression.", ""]
 
     raw, free = accounting(rows, "error"), accounting(rows, "free_error")
     lines += ["Error at slow_hot", "-----------------", ""]
