@@ -885,6 +885,10 @@ def render(results, missing, measured, origin, checks, cpu, variants=VARIANTS):
     for variant in variants:
         problems, notes = checks[variant.name]
         made = [note for note in notes if ": made" in note]
+        bare = [note.split(": ", 1)[1] for note in made]
+        if bare and len(bare) == len(CORNERS) * len(set(bare)):
+            made = list(dict.fromkeys(bare))
+            made[0] = f"{' and '.join(CORNERS)}: {made[0]}"
         if problems:
             lines.append(f"* {variant.label}: failed, {'; '.join(problems)}.")
         elif made:
