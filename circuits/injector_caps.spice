@@ -38,24 +38,12 @@ xc4 m din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc5 m din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc6 m din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* C_N, 1.27 pF of gate oxide in 16 cells
-* The channel sits at n, which a resistor holds at 0 V, and the gate at vdd, so every cell
-* is inverted whenever the supply is up. L = 1 um keeps each cell's channel resistance near 6 ohm.
-xn1 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn2 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn3 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn4 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn5 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn6 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn7 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn8 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn9 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn10 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn11 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn12 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn13 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn14 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn15 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
-xn16 n vdd n vss sky130_fd_pr__nfet_01v8 w=6.9 l=1 ad=2.0 as=2.0 pd=14.38 ps=14.38
+* C_N, about 1.24 pF of gate oxide in 16 fingers
+* The channel sits at n, which a resistor holds at 0 V, and the gate at vdd, so every finger
+* is inverted whenever the supply is up. L = 1 um keeps each finger's channel resistance near
+* 6 ohm. Neighbouring fingers share their diffusion, so n carries 17 stripes against the 32 of
+* single cells. The junction on n drifts by about 20% over the corners (process and temperature)
+* while the oxide holds within 0.2%, and the shared stripes halve its share of the divider's drift.
+xn n vdd n vss sky130_fd_pr__nfet_01v8 w=110.4 l=1 nf=16 ad=16.01 as=18.01 pd=115.04 ps=129.42
 
 .ends injector_caps

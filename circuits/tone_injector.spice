@@ -5,21 +5,31 @@
 xcaps tone a t n m din vdd vss injector_caps
 
 * path A, tone into rfin
-* series switch about 40 ohm, small beside the 470 ohm of C_A
-xsa a sel_a rfin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* shunt holds the node at 0 V, off-state load on the series side kept small
-xha a sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 ohm at tt, 25 ohm at slow_hot and 10 ohm at fast_cold, in series with C_A's 450 ohm. At
+* w = 10 (80 to 125 ohm) the injected current moved by 0.43 dB over the corners, and at w = 48
+* by 0.05 dB. Wider costs S11 at fast_cold through the off-state load on rfin, which takes the
+* three-stripe side for that reason.
+xsa rfin sel_a a vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* holds a at 0 V in reading B, where it sets TONE's load through C_A
+* At w = 4 (about 200 ohm) TONE's load differed between the readings by 0.09 dB over the corners.
+xha a sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * path T, rfout into din
-* same sizes as path A
-xst t sel_a rfout vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xht t sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 10 ohm at tt and 15 ohm at slow_hot, in series with C_T's branch of about 280 ohm. The
+* division moves with the square of the resistance: 0.60 dB over the corners at w = 10, 0.12 dB
+* at w = 32 and 0.05 dB at w = 80.
+xst rfout sel_a t vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* the same as path B's shunt, so that din sees the same load in both readings
+* At w = 4, C_T's branch ended in about 200 ohm in reading B, and din's load differed between the
+* readings by 1.0 dB at tt, moving 0.66 dB over the corners.
+xht t sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * path B, divider into din
-* Both switches are about 15 ohm, 5% of the 310 ohm of C_B2, because their resistance is in
-* series with C_B2 in one reading or the other and would move the ratio as it drifts with
-* process and temperature.
-xsb m sel_b n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* The series switch is in series with C_B2's branch in reading B, and its loss is first order
+* because din's load is lossy (the preamp's Miller term). At w = 32 it moved by 0.13 dB over the
+* corners, at w = 64 by 0.05 dB. n takes the four-stripe side, since every junction on n drifts
+* with the corner and moves the divider.
+xsb n sel_b m vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xhb m sel_b_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * DC returns

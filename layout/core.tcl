@@ -594,7 +594,7 @@ proc injector_caps {} {
     set units_t 6
     set units_b1 12
     set units_b2 6
-    set cells_n 16
+    set fingers_n 16
 
     # top plate and bottom plate of each group
     set plates {a {tone a} t {t din} b1 {tone n} b2 {m din}}
@@ -744,45 +744,35 @@ proc injector_caps {} {
         }
     }
 
-    # C_N block under the bottom buses, cells in rows of up to 16 with gate bars
-    # above and below and a source-drain bar across the middle. A single row
-    # keeps the leaf short and every cell within 5 um of the ring's taps.
-    set cell_rows [expr {int(ceil($cells_n / 16.0))}]
-    set per_row [expr {int(ceil(double($cells_n) / $cell_rows))}]
-    set cell_x 2.2
-    set cell_y 8.3
+    # C_N under the bottom buses, one device of 16 fingers with gate bars above
+    # and below and a source-drain bar across the middle. Neighbouring fingers
+    # share their diffusion, which halves the junction on n against 16 single
+    # cells, because that junction drifts with the corner and moves the divider.
+    # The generator's finger pitch is 1.29 um and its outer stripes end 0.79 um
+    # from a finger's centre.
     set ring_west [expr {$west - 2.67}]
     set ring_north [expr {$bus(a) - 2.0}]
     set n_x [expr {$ring_west + 1.0}]
     set first_x [expr {$n_x + 1.935}]
-    set last_x [expr {$first_x + ($per_row - 1) * $cell_x}]
+    set last_x [expr {$first_x + ($fingers_n - 1) * 1.29}]
     set vdd_x [expr {$last_x + 1.935}]
     set top_y [expr {$ring_north - 5.0}]
-    set bottom_y [expr {$top_y - ($cell_rows - 1) * $cell_y}]
+    set bottom_y $top_y
     set ring_width [expr {$vdd_x + 1.0 - $ring_west}]
-    set ring_height [expr {$top_y - $bottom_y + 10.0}]
-    ring [expr {$ring_west + $ring_width / 2.0}] [expr {$ring_north - $ring_height / 2.0}] $ring_width $ring_height
+    ring [expr {$ring_west + $ring_width / 2.0}] [expr {$ring_north - 5.0}] $ring_width 10.0
 
-    for {set k 0} {$k < $cells_n} {incr k} {
-        set x [expr {$first_x + ($k % $per_row) * $cell_x}]
-        set y [expr {$top_y - ($k / $per_row) * $cell_y}]
-        device shunt_$k sky130_fd_pr__nfet_01v8 $x $y w 6.9 l 1 nf 1 guard 0
-    }
-    for {set row 0} {$row < $cell_rows} {incr row} {
-        set y [expr {$top_y - $row * $cell_y}]
-        set in_row [expr {min($per_row, $cells_n - $row * $per_row)}]
-        set x [expr {$first_x + ($in_row - 1) * $cell_x}]
-        rect m1 [expr {$n_x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.76}] [expr {$y + 0.3}]
-        rect via1 [expr {$n_x - 0.13}] [expr {$y - 0.13}] [expr {$n_x + 0.13}] [expr {$y + 0.13}]
-        foreach side {-1 1} {
-            set y1 [expr {$y + $side * 3.61}]
-            set y2 [expr {$y + $side * 3.84}]
-            rect m1 [expr {$first_x - 0.48}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2)}]
-            set y1 [expr {$y + $side * 3.595}]
-            set y2 [expr {$y + $side * 3.855}]
-            rect m1 [expr {$vdd_x - 0.2}] [expr {min($y1, $y2) - 0.03}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2) + 0.03}]
-            rect via1 [expr {$vdd_x - 0.13}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.13}] [expr {max($y1, $y2)}]
-        }
+    device shunt sky130_fd_pr__nfet_01v8 [expr {($first_x + $last_x) / 2.0}] $top_y w 6.9 l 1 nf $fingers_n guard 0
+    set y $top_y
+    rect m1 [expr {$n_x - 0.2}] [expr {$y - 0.3}] [expr {$last_x + 0.76}] [expr {$y + 0.3}]
+    rect via1 [expr {$n_x - 0.13}] [expr {$y - 0.13}] [expr {$n_x + 0.13}] [expr {$y + 0.13}]
+    foreach side {-1 1} {
+        set y1 [expr {$y + $side * 3.61}]
+        set y2 [expr {$y + $side * 3.84}]
+        rect m1 [expr {$first_x - 0.48}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2)}]
+        set y1 [expr {$y + $side * 3.595}]
+        set y2 [expr {$y + $side * 3.855}]
+        rect m1 [expr {$vdd_x - 0.2}] [expr {min($y1, $y2) - 0.03}] [expr {$vdd_x + 0.2}] [expr {max($y1, $y2) + 0.03}]
+        rect via1 [expr {$vdd_x - 0.13}] [expr {min($y1, $y2)}] [expr {$vdd_x + 0.13}] [expr {max($y1, $y2)}]
     }
     pin vdd m2 [expr {$vdd_x - 0.2}] [expr {$bottom_y - 4.05}] [expr {$vdd_x + 0.2}] [expr {$top_y + 4.05}]
 
