@@ -33,9 +33,12 @@ xsb n sel_b m vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66
 xhb m sel_b_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * DC returns
-* 20 kohm each, far above the 50 ohm tone source and the 51 ohm of C_N
+* 20 kohm, far above the 50 ohm tone source
 xrtone tone vss vss sky130_fd_pr__res_high_po w=1 l=60
-xrn n vss vss sky130_fd_pr__res_high_po w=1 l=60
+* About 5 kohm, still 100 times the 51 ohm of C_N. The wider switches leave more charge on n at
+* each mode change, and through 20 kohm and n's 2 pF it held reading B at slow_cold outside 1%
+* until 163 ns. At 5 kohm that reading settles in 102 ns (scratch run of the function deck).
+xrn n vss vss sky130_fd_pr__res_high_po w=1 l=15
 
 * wire loads
 cwire_a a vss 5f
