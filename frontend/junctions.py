@@ -1,4 +1,4 @@
-"""Magic's extracted leaf netlist with each junction set to the drawn diffusion, run with $PYTHON_EXE."""
+"""Magic's leaf netlist with junctions set to the drawn diffusion and parallel fingers merged, run with $PYTHON_EXE."""
 
 import re
 import sys
@@ -6,11 +6,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MOSFET = re.compile(r"^sky130_fd_pr__(?:special_|esd_)?([np])fet_\w+$", re.IGNORECASE)
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.IGNORECASE)
 NO_DIFFUSION = re.compile(
     r"^sky130_fd_pr__(?:cap_mim_m3_[12]|cap_vpp_\w+|res_(?:x?high|generic)_po\w*|res_generic_m\d)$",
     re.IGNORECASE)
 USAGE = "usage: python -m frontend.junctions LAYOUT.gds EXTRACTED.spice OUT.spice"
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")
+
+# the kit subcircuit's own count, which its mismatch sigma divides by sqrt(count)
+KIT_COUNT = {"fet": "mult", "mim": "mf"}
 
 # sky130 GDS layers (layer, datatype)
 DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
@@ -35,6 +39,7 @@ class Terminal:
     bulk: str
     polarity: str
     width: float
+    count: int
 
 
 @dataclass
@@ -81,6 +86,23 @@ def number(device, key):
         raise JunctionError(f"{device.name} has {key}={device.params[key]}, not a number") from None
 
 
+def device_count(device, kind):
+    """How many devices one instance stands for.
+
+    m multiplies the instance in ngspice, and the kit's count sets its
+    mismatch sigma, so the two must agree. An m alone would give N devices
+    the mismatch of one.
+    """
+    kit_count = KIT_COUNT[kind]
+    count = number(device, "m") if "m" in device.params else 1.0
+    own = number(device, kit_count) if kit_count in device.params else 1.0
+    if count != own:
+        raise JunctionError(f"{device.name} is multiplied by m={count:g} but has {kit_count}={own:g}")
+    if count < 1 or count != int(count):
+        raise JunctionError(f"{device.name} stands for {count:g} devices")
+    return int(count)
+
+
 def read_netlist(text):
     """The subcircuit's name, its logical lines and the MOSFET terminals on each diffusion."""
     lines = logical_lines(text)
@@ -117,9 +139,7 @@ def read_netlist(text):
             raise JunctionError(f"{device.name}: no rule for the diffusion of a {device.model}")
         if len(device.nodes) != 4:
             raise JunctionError(f"{device.name} has {len(device.nodes)} nodes, not d g s b")
-        for key in ("m", "mult"):
-            if key in device.params and number(device, key) != 1:
-                raise JunctionError(f"{device.name} is multiplied ({key}={device.params[key]})")
+        count = device_count(device, "fet")
         for key in JUNCTION_KEYS:
             number(device, key)
 
@@ -131,7 +151,7 @@ def read_netlist(text):
         drain, _, source, bulk = device.nodes
         devices[index] = device
         for side, net in (("d", drain), ("s", source)):
-            terminals.append(Terminal(index, side, net, bulk, kind.group(1).lower(), width))
+            terminals.append(Terminal(index, side, net, bulk, kind.group(1).lower(), width, count))
     if inside:
         raise JunctionError(f"{name} has no .ends")
     return name, lines, devices, terminals
@@ -154,10 +174,10 @@ def junction_sums(devices, terminals, drawn):
         perimeter = number(device, "p" + terminal.side)
         key = diffusion_key(terminal, drawn)
         total = sums.setdefault(key, [0.0, 0.0, 0.0, 0])
-        total[0] += area
-        total[1] += perimeter
-        total[2] += terminal.width
-        total[3] += 1
+        total[0] += area * terminal.count
+        total[1] += perimeter * terminal.count
+        total[2] += terminal.width * terminal.count
+        total[3] += terminal.count
     return sums
 
 
@@ -184,7 +204,7 @@ def share_junctions(devices, terminals, drawn):
         if len(bulks) != 1:
             raise JunctionError(f"{key[0]} sits on more than one bulk ({', '.join(sorted(bulks))}), "
                                 "so its drawn diffusion can't be split")
-        gate_edge = sum(terminal.width for terminal in members)
+        gate_edge = sum(terminal.width * terminal.count for terminal in members)
 
         # BSIM4 with permod = 1 takes each terminal's gate edge out of its
         # perimeter and clips the rest at zero, so a drawn perimeter shorter
@@ -199,17 +219,87 @@ def share_junctions(devices, terminals, drawn):
             params["p" + terminal.side] = f"{perimeter * share:.6g}"
 
 
-def write_netlist(lines, devices, title):
+def instance_line(device):
+    params = " ".join(f"{key}={value}" for key, value in device.params.items())
+    return " ".join([device.name, *device.nodes, device.model, params])
+
+
+def write_netlist(lines, devices, title=None):
     out = []
     for index, (line_number, line) in enumerate(lines):
         if index in devices:
-            device = devices[index]
-            params = " ".join(f"{key}={value}" for key, value in device.params.items())
-            line = " ".join([device.name, *device.nodes, device.model, params])
-        out.append(line)
-        if line_number == 0:
+            line = instance_line(devices[index])
+        if line is not None:
+            out.append(line)
+        if line_number == 0 and title:
             out.append(title)
     return "\n".join(out) + "\n"
+
+
+# parallel devices
+
+def parallel_key(device, kind):
+    """What two instances must share to be one instance of their summed count."""
+    values = {}
+    for key in device.params:
+        if key not in ("m", KIT_COUNT[kind]):
+            values[key] = number(device, key)
+    nodes = [node.lower() for node in device.nodes]
+    if kind == "mim":
+        return kind, device.model.lower(), tuple(nodes), tuple(sorted(values.items()))
+
+    # drain and source trade places together with their junctions
+    drain, gate, source, bulk = nodes
+    forward = (drain, source, *(values[key] for key in ("ad", "pd", "as", "ps")))
+    reverse = (source, drain, *(values[key] for key in ("as", "ps", "ad", "pd")))
+    rest = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTION_KEYS))
+    return kind, device.model.lower(), gate, bulk, min(forward, reverse), rest
+
+
+def merge_parallel(lines):
+    """Logical lines with identical parallel MOSFETs and MIMs folded into one instance each.
+
+    Returns the lines, with None where an instance went into another, and
+    the merged instances by line.
+    """
+    groups = {}
+    inside = False
+    for index, (_, line) in enumerate(lines):
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".subckt"):
+            inside = True
+        elif lowered.startswith(".ends"):
+            inside = False
+        elif inside and lowered.startswith("x"):
+            device = parse_instance(stripped)
+            if MOSFET.match(device.model):
+                kind, terminals = "fet", 4
+            elif MIM.match(device.model):
+                kind, terminals = "mim", 2
+            else:
+                continue
+            if len(device.nodes) != terminals:
+                raise JunctionError(f"{device.name} has {len(device.nodes)} nodes, not {terminals}")
+            for key in JUNCTION_KEYS if kind == "fet" else ():
+                number(device, key)
+            key = parallel_key(device, kind)
+            groups.setdefault(key, []).append((index, device, device_count(device, kind)))
+
+    # The merged instance takes the first one's name and orientation.
+    merged = {}
+    lines = [list(line) for line in lines]
+    for key, members in groups.items():
+        kind = key[0]
+        first, device, _ = members[0]
+        count = sum(count for _, _, count in members)
+        params = {name: value for name, value in device.params.items() if name not in ("m", KIT_COUNT[kind])}
+        if count > 1:
+            params.update({"m": str(count), KIT_COUNT[kind]: str(count)})
+        merged[first] = Device(device.name, device.nodes, device.model, params)
+        for index, _, _ in members[1:]:
+            lines[index][1] = None
+    return lines, merged
 
 
 def correct(text, drawn):
@@ -229,8 +319,15 @@ def correct(text, drawn):
         net = key[0] if key[2] is None else f"{key[0]} ({key[2]} well)"
         rows.append((net, key[1], count, gate_edge, extracted_area, extracted_perimeter, area, perimeter))
 
-    title = "* generated by frontend/junctions.py: junction areas and perimeters set to the drawn diffusion"
-    return name, write_netlist(lines, devices, title), rows
+    # Identical fingers in parallel become one instance with m and the kit's
+    # count, which takes rf_pair from 154 instances to 10. The kit draws one
+    # mismatch for a merged instance, with the sigma of all its fingers
+    # together, so the mismatch is that of separate fingers in its
+    # statistics, not draw for draw.
+    lines, merged = merge_parallel(logical_lines(write_netlist(lines, devices)))
+    title = ("* generated by frontend/junctions.py: junction areas and perimeters set to the drawn diffusion,"
+             " identical parallel devices merged")
+    return name, write_netlist(lines, merged, title), rows
 
 
 # layout

@@ -6,11 +6,12 @@ import textwrap
 
 import pytest
 
-from frontend.junctions import JunctionError, correct, parse_instance, read_netlist
+from frontend.junctions import JunctionError, correct, logical_lines, merge_parallel, parse_instance, read_netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PAIR = ROOT / "tests" / "cases" / "junctions_pair.spice"
 GARBLED = ROOT / "tests" / "cases" / "junctions_garbled.spice"
+FINGERS = ROOT / "tests" / "cases" / "junctions_fingers.spice"
 
 # drawn (area um2, perimeter um) of the pair's diffusions
 DRAWN = {("s", "n", None): (2.5, 15.0), ("d", "n", None): (1.2, 9.0), ("vdd", "p", None): (0.6, 4.0)}
@@ -57,6 +58,7 @@ def test_every_other_line_is_kept():
                  "Cw1 g b 2.25e-16", ".ends pair", ".subckt pair d g s b vdd"):
         assert kept in lines
     assert len([line for line in lines if line.startswith("X")]) == 5
+    assert "merged" in lines[1]
 
 
 def test_correction_is_idempotent():
@@ -64,6 +66,93 @@ def test_correction_is_idempotent():
     _, twice, _ = correct(once, DRAWN)
     assert [junctions(device) for device in devices_of(twice).values() if "fet" in device.model] == \
         [junctions(device) for device in devices_of(once).values() if "fet" in device.model]
+
+
+# drawn d: 0.3 um2 and 2 um a um of gate edge, s: 0.2 um2 and 2 um
+FINGERS_DRAWN = {("d", "n", None): (2.1, 14.0), ("s", "n", None): (3.0, 30.0)}
+
+
+def test_parallel_fingers_merge():
+    _, netlist, rows = correct(FINGERS.read_text(), FINGERS_DRAWN)
+    devices = devices_of(netlist)
+
+    # X1 has drain and source the other way round, with its junctions
+    assert sorted(devices) == ["X0", "X3", "X4", "X6", "X8"]
+    assert devices["X0"].nodes == ["d", "g", "s", "b"]
+    assert junctions(devices["X0"]) == pytest.approx((0.6, 4.0, 0.4, 4.0))
+    assert (devices["X0"].params["m"], devices["X0"].params["mult"]) == ("3", "3")
+    assert junctions(devices["X3"]) == pytest.approx((0.3, 2.0, 0.2, 2.0))
+    assert "m" not in devices["X3"].params and "mult" not in devices["X3"].params
+    assert (devices["X4"].params["m"], devices["X4"].params["mult"]) == ("2", "2")
+
+    # MIMs keep their plates in order
+    assert (devices["X6"].params["m"], devices["X6"].params["mf"]) == ("2", "2")
+    assert devices["X8"].nodes == ["bottom", "top"] and "m" not in devices["X8"].params
+    assert "Cw0 d s 1.5e-15" in netlist.splitlines()
+
+    table = {row[0]: row[2:] for row in rows}
+    assert table["d"][:2] == pytest.approx((4, 7.0))
+    assert table["s"][:2] == pytest.approx((8, 15.0))
+
+
+def test_merged_netlist_corrects_to_itself():
+    _, once, _ = correct(FINGERS.read_text(), FINGERS_DRAWN)
+    _, twice, rows = correct(once, FINGERS_DRAWN)
+    assert {name: (device.nodes, device.params) for name, device in devices_of(twice).items()} == \
+        {name: (device.nodes, device.params) for name, device in devices_of(once).items()}
+    assert {row[0]: row[2:4] for row in rows} == {"d": (4, 7.0), "s": (8, 15.0)}
+
+
+def merged(text):
+    lines, devices = merge_parallel(logical_lines(textwrap.dedent(text)))
+    return {device.name: device.params.get("m", "1") for device in devices.values()}
+
+
+def test_junctions_must_follow_a_swap():
+    # X1 swaps drain and source but keeps X0's junctions in place
+    assert merged("""\
+        .subckt two d g s b
+        X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15
+        X1 s g d b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15
+        X2 s g d b sky130_fd_pr__nfet_01v8 ad=0.4 pd=4 as=0.6 ps=4 w=2 l=0.15
+        .ends two
+    """) == {"X0": "2", "X1": "1"}
+
+
+@pytest.mark.parametrize("change", ["l=0.18", "nf=2", "sa=0.5", "b2 sky130", "sky130_fd_pr__nfet_01v8_lvt"])
+def test_any_difference_keeps_devices_apart(change):
+    second = "X1 d g s b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15"
+    if change == "b2 sky130":
+        second = second.replace("b sky130", change)
+    elif change.startswith("sky130"):
+        second = second.replace("sky130_fd_pr__nfet_01v8", change)
+    elif change == "l=0.18":
+        second = second.replace("l=0.15", change)
+    else:
+        second += " " + change
+    assert merged(f"""\
+        .subckt two d g s b b2
+        X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15
+        {second}
+        .ends two
+    """) == {"X0": "1", "X1": "1"}
+
+
+def test_counts_add_up():
+    assert merged("""\
+        .subckt two d g s b
+        X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15 m=3 mult=3
+        X1 d g s b sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=4 w=2 l=0.15
+        X2 a b sky130_fd_pr__cap_mim_m3_2 l=4 w=4 m=2 mf=2
+        X3 a b sky130_fd_pr__cap_mim_m3_2 l=4 w=4 mf=1
+        .ends two
+    """) == {"X0": "4", "X2": "3"}
+    with pytest.raises(JunctionError, match="multiplied by m=2 but has mf=1"):
+        merged("""\
+            .subckt two a b
+            X2 a b sky130_fd_pr__cap_mim_m3_1 l=4 w=4 m=2
+            .ends two
+        """)
 
 
 def test_garbled_netlist_fails():
@@ -75,7 +164,9 @@ def test_garbled_netlist_fails():
     (lambda text: text.replace("X4 d vdd sky130_fd_pr__cap_mim_m3_1",
                                "X4 d vdd sky130_fd_pr__diode_pw2nd_05v5"), "no rule for the diffusion"),
     (lambda text: text.replace("X0 s g d b", "X0 s g d vdd"), "more than one bulk"),
-    (lambda text: text.replace("w=4 l=0.15 nf", "w=4 m=2 l=0.15 nf"), "multiplied"),
+    (lambda text: text.replace("w=4 l=0.15 nf", "w=4 m=2 l=0.15 nf"), "multiplied by m=2 but has mult=1"),
+    (lambda text: text.replace("w=4 l=0.15 nf", "w=4 m=2 mult=3 l=0.15 nf"), "multiplied by m=2 but has mult=3"),
+    (lambda text: text.replace("w=4 l=0.15 nf", "w=4 m=1.5 mult=1.5 l=0.15 nf"), "stands for 1.5 devices"),
     (lambda text: text.replace("Cw1 g b", "L1 g b"), "can't account for the element"),
     (lambda text: text.replace(".ends pair", ""), "no .ends"),
 ])
@@ -210,9 +301,11 @@ def test_drawn_diffusion_of_a_small_layout(tmp_path):
     assert result.returncode == 0, result.stderr
     devices = devices_of(out.read_text())
 
-    # s: two 0.4 x 2 um strips, d: one 0.2 x 2 um strip, vdd: 0.2 and 0.15 x 1 um
+    # s: two 0.4 x 2 um strips, d: one 0.2 x 2 um strip, vdd: 0.2 and 0.15 x 1 um,
+    # and X1 is X0 the other way round
     assert junctions(devices["X0"]) == pytest.approx((0.8, 4.8, 0.2, 2.2))
-    assert junctions(devices["X1"]) == pytest.approx((0.2, 2.2, 0.8, 4.8))
+    assert (devices["X0"].params["m"], devices["X0"].params["mult"]) == ("2", "2")
+    assert "X1" not in devices
     assert junctions(devices["X2"]) == pytest.approx((0.175, 2.35, 0.175, 2.35))
 
 
