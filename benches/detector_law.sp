@@ -1,7 +1,7 @@
 * detector_law: reading B at two tone levels 3 dB apart around the centre level
 .include benches/top.inc
 .param tone_dbm=-11.5
-.param tone_start=520n
+.param tone_start=370n
 
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 100
 
-* reading B from 20 ns, the tone from 520 ns
+* reading B from 20 ns, the tone from 370 ns
 vtest test_source 0 pwl(0 0 20n 0 20.2n {vdd})
 rtest test_source test 100
 ven en_source 0 0
@@ -47,7 +47,7 @@ set wr_vecnames
 save v(test) v(tone) v(det) v(detref) v(xdut.xdetector.supply) v(xdut.xdetector.pout) v(xdut.xdetector.sense) v(xdut.din) v(xdut.vdb) i(vsupply) i(vload)
 
 * low level
-tran 50p 1.52u 0 20p
+tran 50p 720n 0 20p
 linearize
 let load_ohms = -1/i(vload)
 let idd = -i(vsupply)
@@ -56,7 +56,7 @@ wrdata law_low.txt v(test) v(tone) v(det) v(detref) v(xdut.xdetector.supply) v(x
 * high level
 alterparam tone_dbm=-8.5
 reset
-tran 50p 1.52u 0 20p
+tran 50p 720n 0 20p
 linearize
 let load_ohms = -1/i(vload)
 let idd = -i(vsupply)

@@ -1,6 +1,8 @@
 * gain estimate from the two detector readings against S21
 .include benches/top.inc
 .param tone_amplitude=0.2
+.param low_amplitude=0.0632
+.param hold=350n
 
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
@@ -9,10 +11,13 @@ vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 100
 
-* normal mode, then reading A without tone, with tone, then reading B, each held 1 us
-vtest test_source 0 pwl(0 0 20n 0 20.2n {vdd})
+* Readings in test mode, each held for one hold: no tone, A at full level,
+* A at the low level, B at the low level, B at full level. The test-mode
+* AC runs raise TEST through etest, which is off in the transient.
+vtest test_pwl 0 pwl(0 0 20n 0 20.2n {vdd})
+etest test_source test_pwl vdd 0 0
 rtest test_source test 100
-ven en_source 0 pwl(0 {vdd} 2.02u {vdd} 2.0202u 0)
+ven en_source 0 pwl(0 {vdd} {20n+3*hold} {vdd} {20n+3*hold+0.2n} 0)
 ren en_source en 100
 
 * RF ports, AC-coupled 50 ohm
@@ -25,8 +30,13 @@ rport2 port2_source port2 50
 cport2 port2 rfout 100p
 cpad_rfout rfout 0 150f
 
-* test tone, -10 dBm available, from 1.02 us
-vtone tone_source 0 dc 0 sin(0 {tone_amplitude} 2.45g 1.02u)
+* test tone from 50 ohm, -10 dBm available at full level and 10 dB less at
+* the low level, the carrier scaled by a stepped envelope
+vcarrier carrier 0 sin(0 1 2.45g)
+vlevel level 0 pwl(0 0 {20n+hold} 0 {20n+hold+1n} {tone_amplitude}
++ {20n+2*hold} {tone_amplitude} {20n+2*hold+1n} {low_amplitude}
++ {20n+4*hold} {low_amplitude} {20n+4*hold+1n} {tone_amplitude})
+btone tone_source 0 v = v(carrier) * v(level)
 rtone tone_source tone_series 50
 ctone tone_series tone 100p
 cpad_tone tone 0 150f
@@ -51,10 +61,23 @@ alter vport2 acmag=1
 ac lin 3 2.4g 2.5g
 wrdata estimate_port2.txt v(port1) v(port2)
 
-* readings
-save v(test) v(en) v(tone) v(det) v(detref)
-tran 50p 3.02u 0 20p
-linearize v(test) v(en) v(tone) v(det) v(detref)
-wrdata estimate_tran.txt v(test) v(en) v(tone) v(det) v(detref)
+* two-port in reading A's mode, TEST and EN high
+alter etest gain=1
+alter vport2 acmag=0
+alter vport1 acmag=1
+ac lin 3 2.4g 2.5g
+wrdata estimate_test_port1.txt v(port1) v(port2)
+alter vport1 acmag=0
+alter vport2 acmag=1
+ac lin 3 2.4g 2.5g
+wrdata estimate_test_port2.txt v(port1) v(port2)
+alter etest gain=0
+
+* readings, saving only what they use, because save adds to the AC runs' list
+delete all
+save v(test) v(en) v(level) v(det) v(detref)
+tran 50p 1.77u 0 20p
+linearize v(test) v(en) v(level) v(det) v(detref)
+wrdata estimate_tran.txt v(test) v(en) v(level) v(det) v(detref)
 .endc
 .end

@@ -11,7 +11,6 @@ from frontend.spicedata import SpiceDataError, column, main_guard, read_table, r
 
 TONE_HZ = 2.45e9
 DETECTOR = "xdut.xdetector"
-QUIET_S = 500e-9
 
 
 def level_reading(table, path):
@@ -24,8 +23,7 @@ def level_reading(table, path):
     stop = time[-1]
 
     value = settled(time, reading, tone_start, stop, f"reading of {path}")
-    offset = settled(time, reading, test_rise, tone_start, f"offset of {path}", band=TOLERANCE * abs(value),
-                     hold=QUIET_S)
+    offset = settled(time, reading, test_rise, tone_start, f"offset of {path}", band=TOLERANCE * abs(value))
     quiet = {name: window_mean(time, column(table, name, path), tone_start - WINDOW_S, tone_start)
              for name in table if name != "time"}
     quiet["idd_off"] = window_mean(time, column(table, "idd", path), test_rise - 18e-9, test_rise - 2e-9)

@@ -13,8 +13,10 @@ PORT_OHMS = 50.0
 THRESHOLD_V = 0.9
 TONE_DETECT_V = 0.01
 WINDOW_S = 50e-9
-HOLD_S = 1e-6
+HOLD_S = 350e-9
 TOLERANCE = 0.01
+FULL_AMPLITUDE_V = 0.2
+LOW_AMPLITUDE_V = 0.0632
 RIPPLE_SPAN_S = 10 / TONE_HZ
 
 # Design constants at tt, from the benches that CI runs there
@@ -116,58 +118,97 @@ def settle_time(time, reading, start, stop, final, band):
 
 
 def edges(table):
-    """TEST rising, the tone starting and EN falling, with the reading V(DET) - V(DETREF)."""
+    """Edges of the five holds, and the reading V(DET) - V(DETREF).
+
+    TEST rises, the tone comes on at full level, steps to the low level, EN
+    falls, and the tone steps back to full level. The tone's level is read
+    from the envelope that scales the carrier.
+    """
     time = column(table, "time")
     test = column(table, "v(test)")
     enable = column(table, "v(en)")
-    tone = column(table, "v(tone)")
+    level = column(table, "v(level)")
     reading = column(table, "v(det)") - column(table, "v(detref)")
 
+    middle = (FULL_AMPLITUDE_V + LOW_AMPLITUDE_V) / 2
     test_rise = _rising(time, test, THRESHOLD_V)
-    tone_start = _rising(time, np.abs(tone), TONE_DETECT_V, test_rise)
-    enable_fall = _falling(time, enable, THRESHOLD_V, tone_start)
-    if np.any(enable[(time > test_rise) & (time < tone_start)] < THRESHOLD_V):
-        raise SpiceDataError("EN is low during the offset reading")
+    if np.any(level[time <= test_rise] > TONE_DETECT_V):
+        raise SpiceDataError("the tone is on before TEST rises")
+    tone_start = _rising(time, level, TONE_DETECT_V, test_rise)
+    low_start = _falling(time, level, middle, _rising(time, level, middle, tone_start))
+    enable_fall = _falling(time, enable, THRESHOLD_V, low_start)
+    full_again = _rising(time, level, middle, enable_fall)
+    if np.any(enable[(time > test_rise) & (time < enable_fall)] < THRESHOLD_V):
+        raise SpiceDataError("EN is low before reading B")
     if np.any(test[time > test_rise] < THRESHOLD_V):
         raise SpiceDataError("TEST falls during the readings")
-    return time, reading, (test_rise, tone_start, enable_fall, time[-1])
+    if np.any(level[(time > low_start) & (time < full_again)] > middle):
+        raise SpiceDataError("the tone leaves the low level between its steps")
+    return time, reading, (test_rise, tone_start, low_start, enable_fall, full_again, time[-1])
 
 
 def holds(table):
     """Each reading held to the end of its hold, and the time it took to settle.
 
-    Returns a dict of the offset, reading A and reading B in volts and their
-    settling times in seconds. Readings A and B settle to 1% of their own
-    value, and the no-tone offset to 1% of reading A.
+    Returns a dict of the offset and readings A and B at full and low level,
+    in volts, and their settling times in seconds. Readings at full level
+    settle to 1% of their own value, and the offset to 1% of reading A. The
+    low readings settle to 1% of their rise over the offset, because the
+    offset is a large share of them and is taken off before they are used.
     """
-    time, reading, (test_rise, tone_start, enable_fall, stop) = edges(table)
-    va = settled(time, reading, tone_start, enable_fall, "reading A")
-    vb = settled(time, reading, enable_fall, stop, "reading B")
+    time, reading, (test_rise, tone_start, low_start, enable_fall, full_again, stop) = edges(table)
+    va = settled(time, reading, tone_start, low_start, "reading A")
+    vb = settled(time, reading, full_again, stop, "reading B")
     offset = settled(time, reading, test_rise, tone_start, "offset", band=TOLERANCE * abs(va))
-    return {
-        "offset": offset,
-        "va": va,
-        "vb": vb,
-        "settle_offset": settle_time(time, reading, test_rise, tone_start, offset, TOLERANCE * abs(va)),
-        "settle_a": settle_time(time, reading, tone_start, enable_fall, va, TOLERANCE * abs(va)),
-        "settle_b": settle_time(time, reading, enable_fall, stop, vb, TOLERANCE * abs(vb)),
+    va_low = settled(time, reading, low_start, enable_fall, "reading A at the low level",
+                     band=TOLERANCE * abs(reading_rise(time, reading, low_start, enable_fall, offset)))
+    vb_low = settled(time, reading, enable_fall, full_again, "reading B at the low level",
+                     band=TOLERANCE * abs(reading_rise(time, reading, enable_fall, full_again, offset)))
+
+    spans = {
+        "offset": (test_rise, tone_start, offset, TOLERANCE * abs(va)),
+        "a": (tone_start, low_start, va, TOLERANCE * abs(va)),
+        "a_low": (low_start, enable_fall, va_low, TOLERANCE * abs(va_low - offset)),
+        "b_low": (enable_fall, full_again, vb_low, TOLERANCE * abs(vb_low - offset)),
+        "b": (full_again, stop, vb, TOLERANCE * abs(vb)),
     }
+    held = {"offset": offset, "va": va, "vb": vb, "va_low": va_low, "vb_low": vb_low}
+    for name, (start, end, final, band) in spans.items():
+        held[f"settle_{name}"] = settle_time(time, reading, start, end, final, band)
+    return held
+
+
+def reading_rise(time, reading, start, stop, offset):
+    """Last window's mean of a reading less the offset, which sets a low reading's band."""
+    last = (time >= stop - WINDOW_S) & (time < stop)
+    if not last.any():
+        raise SpiceDataError("a low reading has no samples in its last window")
+    return reading[last].mean() - offset
 
 
 def readings(table):
-    """Offset, reading A and reading B, each V(DET) - V(DETREF) in volts."""
+    """Offset, reading A and reading B at full level, each V(DET) - V(DETREF) in volts."""
     held = holds(table)
     return held["offset"], held["va"], held["vb"]
 
 
+def offset_free_db(va, vb, offset):
+    """Tester's estimate with the no-tone reading taken off both readings."""
+    return estimate_db(va - offset, vb - offset)
+
+
 def main():
     folder = run_dir()
-    port1 = read_table(os.path.join(folder, "estimate_port1.txt"))
-    port2 = read_table(os.path.join(folder, "estimate_port2.txt"))
+
+    def ports(prefix):
+        return [read_table(os.path.join(folder, f"{prefix}_port{port}.txt")) for port in (1, 2)]
+
+    gain = s21_db(*ports("estimate"))
+    gain_test = s21_db(*ports("estimate_test"))
     held = holds(read_table(os.path.join(folder, "estimate_tran.txt")))
     offset, va, vb = held["offset"], held["va"], held["vb"]
 
-    gain = s21_db(port1, port2)
+    # the locked row's figures: two readings at full level
     estimate = estimate_db(va, vb)
     report("va_mv", va * 1e3)
     report("vb_mv", vb * 1e3)
@@ -176,9 +217,27 @@ def main():
     report("estimate_db", estimate)
     report("k_db", gain - estimate_db(va, vb, offset_db=0.0))
     report("error_db", abs(estimate - gain) + OXIDE_DB)
-    for name in ("offset", "a", "b"):
+
+    # S21 with the paths of reading A on
+    report("s21_test_db", gain_test)
+
+    # Offset-free estimates at full level and 10 dB lower, where the offset
+    # would be a large share of the readings. The error carries the oxide term,
+    # as error_db does, and compression_db is positive when the full level
+    # reads lower.
+    offset_free = offset_free_db(va, vb, offset)
+    low = offset_free_db(held["va_low"], held["vb_low"], offset)
+    report("estimate_offset_free_db", offset_free)
+    report("offset_free_error_db", abs(offset_free - gain) + OXIDE_DB)
+    report("va_low_mv", held["va_low"] * 1e3)
+    report("vb_low_mv", held["vb_low"] * 1e3)
+    report("estimate_low_db", low)
+    report("compression_db", low - offset_free)
+
+    names = ("offset", "a", "a_low", "b_low", "b")
+    for name in names:
         report(f"settle_{name}_ns", 1e9 * held[f"settle_{name}"])
-    report("settle_ns", 1e9 * max(held["settle_offset"], held["settle_a"], held["settle_b"]))
+    report("settle_ns", 1e9 * max(held[f"settle_{name}"] for name in names))
 
 
 if __name__ == "__main__":

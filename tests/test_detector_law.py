@@ -9,7 +9,7 @@ STEP = 50e-12
 DETECTOR = detector_law.DETECTOR
 
 
-def record(tone_v, reading_v, offset_v=0.0, stop=1.52e-6, tone_start=520e-9, test_rise=20e-9, tau=15e-9):
+def record(tone_v, reading_v, offset_v=0.0, stop=720e-9, tone_start=370e-9, test_rise=20e-9, tau=15e-9):
     time = np.arange(0, stop + STEP / 2, STEP)
     test = np.where(time > test_rise, 1.8, 0.0)
     tone = np.where(time > tone_start, tone_v * np.sin(2 * np.pi * 2.45e9 * (time - tone_start)), 0.0)
@@ -84,7 +84,12 @@ def test_drifting_reading_fails():
 
 def test_short_record_fails():
     with pytest.raises(SpiceDataError, match="too short"):
-        level_reading(record(0.15, 20e-3, stop=1.0e-6), "low")
+        level_reading(record(0.15, 20e-3, stop=650e-9), "low")
+
+
+def test_short_offset_hold_fails():
+    with pytest.raises(SpiceDataError, match="offset of low is held"):
+        level_reading(record(0.15, 20e-3, tone_start=300e-9, stop=650e-9), "low")
 
 
 def write(path, table):
