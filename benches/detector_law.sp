@@ -3,6 +3,10 @@
 .param tone_dbm=-11.5
 .param tone_start=370n
 
+* At the default reltol of 1e-3, reading A moved by 4% between 20 and 10 ps
+* steps, so reltol is tightened. KLU is faster here than the default solver.
+.options klu reltol=1e-4
+
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
 * supply and reference

@@ -4,6 +4,10 @@
 .param low_amplitude=0.0632
 .param hold=350n
 
+* At the default reltol of 1e-3, reading A moved by 4% between 20 and 10 ps
+* steps, so reltol is tightened. KLU is faster here than the default solver.
+.options klu reltol=1e-4
+
 xdut rfin rfout tone test en vref det detref vdd 0 front_end
 
 * supply and reference

@@ -333,3 +333,10 @@ def test_holds_match_the_deck():
     full, low = float(param("tone_amplitude")), float(param("low_amplitude"))
     assert (full, low) == pytest.approx((estimate.FULL_AMPLITUDE_V, estimate.LOW_AMPLITUDE_V))
     assert 20 * np.log10(full / low) == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["estimate", "detector_law"])
+def test_readings_take_the_tight_tolerance(name):
+    options = re.findall(r"^\.options (.*)$", (BENCHES / f"{name}.sp").read_text(), re.M)
+    settings = dict(item.partition("=")[::2] for line in options for item in line.split())
+    assert float(settings["reltol"]) <= 1e-4
