@@ -21,15 +21,16 @@ RIPPLE_SPAN_S = 10 / TONE_HZ
 
 # Design constants at tt, from the benches that CI runs there
 # LAW_EXPONENT is law_exponent of the detector_law bench at tt, the secant between
-# reading B at -11.5 and -8.5 dBm (centre reading 6.7 mV). OFFSET_DB is the mean k_db
+# reading B at -11.5 and -8.5 dBm (centre reading 5.8 mV). OFFSET_DB is the mean k_db
 # of this bench's 8 mismatch seeds at tt, k_db being S21 minus
 # (20 / LAW_EXPONENT) log10(V_A / V_B). It holds the unit counts, C_N, the 25 ohm port,
 # the tone frequency and the tap's loading of RFOUT. Both come from
 # signoff sim signoff/lna.toml detector_law estimate --corner tt --samples 8,
-# the same runs as signoff run makes at tt, made on commit de6e0de with the four leaves
-# extracted, the output L-match and the redrawn rf_pair.
-LAW_EXPONENT = 2.042
-OFFSET_DB = 13.48
+# the same runs as signoff run makes at tt, made on the merge of the sized test
+# paths, the 1e-4 reading tolerance and the merged extracted fingers (569a8e5);
+# the 8 seeds give k_db of 10.83 to 11.97 dB.
+LAW_EXPONENT = 1.939
+OFFSET_DB = 11.41
 
 # C_N's oxide thickness spread, which the kit's corners hold fixed
 OXIDE_DB = 0.31

@@ -97,7 +97,7 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A), wait 200 ns and read V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B), wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.48 dB and p = 2.042.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 11.41 dB and p = 1.939.
 
 K and p are design constants taken at tt from the detector_law bench and the
 8 seeds of the estimate bench, the same runs that `signoff run` makes there,
