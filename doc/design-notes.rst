@@ -709,8 +709,9 @@ injector_caps
   The 28 MIM units of 4 x 4 um sit in a 7 by 4 common-centroid array inside
   a ring of 26 dummy units, each dummy with both plates on vss, and every
   group's centroid is at the array's centre. Every unit has its own track,
-  with vss shields between tracks, buses and rows, and C_N's 16 cells sit in
-  one row inside a p-tap ring below the array. A first drawing, made for the
+  with vss shields between tracks, buses and rows, and C_N, one nfet of 16
+  fingers, sits in a row inside a p-tap ring below the array (16 separate
+  cells until the test paths were sized, see Test paths sized). A first drawing, made for the
   divider of the second estimate attempt, had no shields. Its tracks coupled
   n to din by 11.9 fF and tone to m by 7.5 fF, and the divider read 7% low.
   Tone to m matters most, because it reaches din through C_B2 while the shunt
@@ -748,7 +749,7 @@ Junction area of the extracted leaves
   rf_pair s2         36         54.68        386.87       28.45        201.38
   rf_pair d1         32         24.00        169.60       24.00        169.60
   rf_pair d2         32         24.00        169.60       24.00        169.60
-  injector_caps n    32         96.05        690.24       64.03        460.16
+  injector_caps n    32         51.03        366.69       34.02        244.46
   =================  =========  ===========  ===========  ===========  ===========
 
   The drawn s1 includes the end dummies' diffusion, so it is larger than M1's
@@ -756,7 +757,9 @@ Junction area of the extracted leaves
   takes each terminal's gate edge out of its perimeter and clips the rest at
   zero. With the tt model's zero-bias cjs and cjsws the excess is then about
   46 fF on s1, 38 fF of it area, and 55 fF on n, 43 fF of it area (a hand
-  calculation on the two netlists). The excess on s2 lies between s2 and
+  calculation on the two netlists, with C_N then drawn as 16 cells; the
+  table's n row is the 16-finger device, 17.0 um2 over, not worked in fF).
+  The excess on s2 lies between s2 and
   M2's body, which is s2 itself, so it loads nothing.
 
   ``make junctions`` corrects it. It takes Magic's netlist from ``signoff
@@ -770,8 +773,15 @@ Junction area of the extracted leaves
   it. The generator stops on anything it can't account for: diffusion on a
   net without a label, a terminal on a net with no drawn diffusion of its
   type, drawn diffusion that no terminal touches, a net over two bulks that no deep n-well separates, a
-  perimeter shorter than its gate edge, a multiplied instance, or a device it
-  has no rule for. It names no device and counts none, so it follows rf_pair
+  perimeter shorter than its gate edge, an instance whose m disagrees with
+  the kit's own count (mult or mf), or a device it has no rule for. Identical
+  parallel fingers of Magic's netlist (same nodes, model and sizes) are then
+  merged into one instance with m and the kit's count, which takes rf_pair
+  from 154 instances to 10 and injector_caps from 70 to 6 and leaves S21, NF
+  and the readings at tt unchanged to the printed digit (estimate,
+  sparams and noise at tt, seedless, before and after). A merged instance
+  draws its mismatch once with the summed fingers' sigma, so the statistics
+  hold but each seed's draw differs from the unmerged netlist. It names no device and counts none, so it follows rf_pair
   as drawn as long as every diffusion net carries a port label.
   ``signoff/lna.toml``, ``signoff/rf_pair.toml`` and
   ``signoff/injector_caps.toml`` name its output in build/junctions with

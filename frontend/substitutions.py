@@ -31,6 +31,8 @@ IDEAL_CN = "cn_ideal"
 SWITCH_MODEL = ".model ideal_switch sw vt=0.8 vh=0.1 ron=0.01 roff=1e12"
 
 FIGURES = ("va_mv", "vb_mv", "offset_mv", "s21_db")
+# the readings of the holds at the lower tone, which the tone variants use
+LOW_FIGURES = {"va_mv": "va_low_mv", "vb_mv": "vb_low_mv"}
 MEASURES = ("din_load_ff", "din_load_kohm", "cn_ff", "cn_series_ohm")
 
 
@@ -46,6 +48,9 @@ class Variant:
 
 
 EDITS = ("detector", "switches", "cn", "divider_wiring", "tone_low", "step_half")
+
+# edits taken from the bench's own holds rather than made in the copy
+READ_EDITS = ("tone_low",)
 
 VARIANTS = [
     Variant("as_built", "as built", []),
@@ -66,6 +71,7 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
 TRANSISTOR = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_\w+$", re.IGNORECASE)
 TONE_PARAM = re.compile(r"^(\.param[ \t]+tone_amplitude[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+LOW_PARAM = re.compile(r"^(\.param[ \t]+low_amplitude[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^([ \t]*\.?tran)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -252,10 +258,11 @@ def tone_amplitude(text):
     return spice_number(matches[0][1])
 
 
-def tone_lowered(text, decibels):
-    """The estimate deck with its tone amplitude taken down by DECIBELS."""
-    amplitude = tone_amplitude(text) * 10 ** (-decibels / 20)
-    return TONE_PARAM.sub(lambda match: f"{match.group(1)}{amplitude:.6g}", text)
+def low_amplitude(text):
+    matches = LOW_PARAM.findall(text)
+    if len(matches) != 1:
+        raise SpiceDataError(f"the deck has {len(matches)} '.param low_amplitude' lines, not one")
+    return spice_number(matches[0][1])
 
 
 def tran_steps(text):
@@ -321,8 +328,10 @@ def found_edits(deck, reference):
     found["divider_wiring"] = (not wiring, f"{len(wiring)} capacitors of injector_caps end on n or m")
 
     amplitude = tone_amplitude(deck)
-    lowered = 20 * math.log10(amplitude / tone_amplitude(reference))
-    found["tone_low"] = (close(lowered, -TONE_LOWER_DB), f"tone amplitude {amplitude:.6g} V, {lowered:+.2f} dB")
+    low = low_amplitude(deck)
+    lowered = 20 * math.log10(low / amplitude)
+    found["tone_low"] = (close(lowered, -TONE_LOWER_DB) and close(amplitude, tone_amplitude(reference)),
+                         f"tone amplitude {amplitude:.6g} V, low holds at {low:.6g} V, {lowered:+.2f} dB")
 
     steps = tran_steps(deck)
     original = tran_steps(reference)
@@ -338,7 +347,9 @@ def check_deck(variant, deck, reference):
     problems = []
     notes = []
     for edit, (present, seen) in found_edits(deck, reference).items():
-        wanted = edit in variant.edits
+        # every run holds both readings at the lower tone as well, and the
+        # tone variants read those holds
+        wanted = edit in variant.edits or edit in READ_EDITS
         notes.append(f"{edit}: {'made' if present else 'as built'} ({seen})")
         if present != wanted:
             problems.append(f"{edit} {'missing' if wanted else 'present'}: {seen}")
@@ -452,8 +463,7 @@ class Copy:
         self.set_injector_netlist(without_wiring(self.injector_netlist(), DIVIDER_NETS))
 
     def tone_low(self):
-        deck = self.path(BENCH_DECK)
-        write(deck, tone_lowered(read(deck), TONE_LOWER_DB))
+        """Nothing to edit: the bench holds both readings at the lower tone too."""
 
     def step_half(self):
         deck = self.path(BENCH_DECK)
@@ -690,6 +700,12 @@ def gather(root, variants=VARIANTS):
             except SpiceDataError as error:
                 missing.append((variant.name, corner, str(error)))
                 continue
+            if "tone_low" in variant.edits:
+                low = [name for name in LOW_FIGURES.values() if name not in figures]
+                if low:
+                    missing.append((variant.name, corner, f"no {', '.join(low)} in {path}"))
+                    continue
+                figures.update({name: figures[low_name] for name, low_name in LOW_FIGURES.items()})
             absent = [name for name in FIGURES if name not in figures]
             if absent:
                 missing.append((variant.name, corner, f"no {', '.join(absent)} in {path}"))

@@ -10,7 +10,7 @@ from frontend.estimate import LAW_EXPONENT, OFFSET_DB
 from frontend.spicedata import SpiceDataError
 from frontend.substitutions import (
     BY_NAME, Copy, accounting, check_deck, found_edits, gather, ideal_oxide, ideal_switches, oxide_deck,
-    parse_figures, read, render, spice_number, step_halved, terms, tone_lowered, tran_steps, with_cell_netlist,
+    parse_figures, read, render, spice_number, step_halved, terms, low_amplitude, tran_steps, with_cell_netlist,
     without_wiring,
 )
 
@@ -20,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(__file__))
 DECK = """* gain estimate
 .include benches/top.inc
 .param tone_amplitude=0.2
+.param low_amplitude=0.0632
 
 vtone tone_source 0 dc 0 sin(0 {tone_amplitude} 2.45g 1.02u)
 
@@ -103,13 +104,12 @@ def test_wiring_on_a_net_without_any_fails():
 
 
 def test_deck_edits():
-    lowered = tone_lowered(DECK, 10.0)
-    assert ".param tone_amplitude=0.0632456\n\nvtone" in lowered
+    assert low_amplitude(DECK) == pytest.approx(0.0632)
     halved = step_halved(DECK)
     assert "tran 2.5e-11 3.02u 0 1e-11" in halved
     assert tran_steps(halved) == [(pytest.approx(25e-12), pytest.approx(10e-12))]
     with pytest.raises(SpiceDataError):
-        tone_lowered(DECK.replace("tone_amplitude=0.2", "tone=0.2"), 10.0)
+        low_amplitude(DECK.replace("low_amplitude=0.0632", "low=0.0632"))
     with pytest.raises(SpiceDataError):
         step_halved(DECK.replace("tran 50p 3.02u 0 20p", "tran 50p 3.02u"))
 
@@ -183,7 +183,7 @@ def test_ideal_parts_in_the_copy(tmp_path):
     deck = read(copy.path(substitutions.BENCH_DECK))
     found = found_edits(assembled(copy, "tt"), read(os.path.join(ROOT, substitutions.BENCH_DECK)))
     assert all(present for present, _ in found.values())
-    assert "-10.00 dB" in found["tone_low"][1]
+    assert "-10.01 dB" in found["tone_low"][1]
     assert tran_steps(deck)[0][1] == pytest.approx(tran_steps(read(os.path.join(ROOT, substitutions.BENCH_DECK)))[0][1] / 2)
 
 
@@ -218,11 +218,11 @@ def write_run(root, variant, corner, va, vb, offset, s21):
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("vsupply#branch -0.00552405\nNo. of Data Rows : 151019\n")
     with open(os.path.join(folder, "post.log"), "w") as handle:
-        handle.write(case("substitution_run.log").format(va=va, vb=vb, offset=offset, s21=s21))
+        handle.write(case("substitution_run.log").format(va=va, vb=vb, va_low=va / 3, vb_low=vb / 3, offset=offset, s21=s21))
 
 
 def test_figures_parsed_from_a_run_log():
-    figures = parse_figures(case("substitution_run.log").format(va=8.0, vb=4.0, offset=0.1, s21=15.5))
+    figures = parse_figures(case("substitution_run.log").format(va=8.0, vb=4.0, va_low=2.5, vb_low=1.3, offset=0.1, s21=15.5))
     assert figures["va_mv"] == 8.0
     assert figures["s21_db"] == 15.5
     assert "vsupply" not in figures
@@ -318,3 +318,13 @@ def test_run_log_without_a_figure_is_missing(tmp_path):
 def test_missing_deck_check_is_a_problem(tmp_path):
     problems, notes = substitutions.read_checks(str(tmp_path), BY_NAME["cn"])
     assert notes == [] and "no deck check" in problems[0]
+
+
+def test_tone_variant_reads_the_lower_holds(tmp_path):
+    root = str(tmp_path)
+    write_run(root, "tone_low", "tt", 9.0, 6.0, 0.0, 16.5)
+    write_run(root, "tone_low", "slow_hot", 3.0, 6.0, 0.0, 12.5)
+    results, missing = gather(root, [BY_NAME["tone_low"]])
+    assert not missing
+    assert results[("tone_low", "tt")]["va_mv"] == pytest.approx(3.0)
+    assert results[("tone_low", "tt")]["vb_mv"] == pytest.approx(2.0)
