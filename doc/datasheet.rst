@@ -147,10 +147,13 @@ of each corner sit at the extreme that hurts its figures most.
      - -20 C
      - high
 
-Every figure in this table comes from one run, ``make test`` on commit 5a5c325, unless it is marked
-model. The model's run is ``make records`` on commit d1e6c84, before the
-present bias OTA and the routed decoder. The transistor S21 of that run
-differs from the table's by at most 0.02 dB at every corner.
+Every figure in this table comes from one run, ``.ci/run`` on a clean clone
+of commit 2d8bfdf, unless it is marked model. The model's rows come from
+``make records`` on commit d1e6c84, an earlier design without the output
+L-match, the redrawn pair, the sized test paths and the present bias OTA,
+and were not taken again; the model_agreement rows of the same clean-clone
+run put the model's S21 within 0.084 dB of the transistors' at every corner
+on this design.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +168,10 @@ differs from the table's by at most 0.02 dB at every corner.
      - Source
    * - S21 at 2.45 GHz (dB)
      - at least 9
-     - 15.42
-     - 11.13
-     - 15.69
-     - 18.35
+     - 15.49
+     - 11.80
+     - 16.23
+     - 17.29
      - extracted
    * - S21 at 2.45 GHz (dB)
      -
@@ -179,31 +182,31 @@ differs from the table's by at most 0.02 dB at every corner.
      - model
    * - Worst S11, 2.40 to 2.50 GHz (dB)
      - at most -8
-     - -16.2
-     - -20.4
-     - -17.0
-     - -12.2
+     - -11.73
+     - -14.75
+     - -12.52
+     - -8.25
      - extracted
    * - Worst S22, 2.40 to 2.50 GHz (dB)
      - at most -10
-     - -16.4
-     - -16.6
-     - -16.1
-     - -14.5
+     - -18.00
+     - -13.08
+     - -14.72
+     - -12.73
      - extracted
    * - Least mu, 0.1 to 10 GHz
      - at least 1
-     - 1.050
-     - 1.053
-     - 1.052
-     - 1.052
+     - 1.019
+     - 1.022
+     - 1.018
+     - 1.017
      - extracted
    * - Worst noise figure, 2.40 to 2.50 GHz (dB)
      - at most 5.0
-     - 2.85
-     - 4.58
-     - 2.60
-     - 1.97
+     - 2.79
+     - 4.40
+     - 2.61
+     - 1.90
      - extracted
    * - Worst noise figure, 2.40 to 2.50 GHz (dB)
      -
@@ -214,7 +217,7 @@ differs from the table's by at most 0.02 dB at every corner.
      - model
    * - IIP3 (dBm)
      - at least -10 (stretch)
-     - -14.7
+     - -5.2
      -
      -
      -
@@ -228,73 +231,73 @@ differs from the table's by at most 0.02 dB at every corner.
      - model
    * - Gain change, -20 to 120 C (dB)
      - at most 2.5
-     - 2.21
+     - 2.32
      -
      -
      -
      - extracted
    * - Supply current change, -20 to 120 C (%)
      - at most 15
-     - 9.5
+     - 13.4
      -
      -
      -
      - extracted
    * - Power, test mode off (mW)
      - at most 11.5
-     - 7.83
+     - 9.98
      -
      -
      -
      - extracted
    * - Gain estimate error, worst of 8 seeds (dB)
      - at most 1.5
+     - 0.89
+     - 0.99
      - 1.00
-     - 5.08, one seed void
-     - 1.06
-     - 1.33
+     - 0.83
      - extracted
    * - Transient gain (dB)
      - at least 9
-     - 15.10
-     - 10.88
-     - 15.21
-     - 17.99
+     - 15.25
+     - 11.56
+     - 15.96
+     - 17.02
      - extracted
    * - Slowest reading settling (ns)
      - at most 200
-     - 108.1
-     - 126.7
-     - 135.0
-     - 109.1
+     - 107.5
+     - 129.5
+     - 138.3
+     - 105.3
      - extracted
    * - Reading A entered from off (ns)
      - at most 200
-     - 106.2
-     - 90.1
-     - 134.3
-     - 104.7
+     - 105.7
+     - 102.6
+     - 137.9
+     - 103.8
      - extracted
    * - Reading B entered from off (ns)
      - at most 200
-     - 80.7
-     - 102.4
-     - 92.7
-     - 109.1
+     - 70.2
+     - 109.6
+     - 83.0
+     - 105.3
      - extracted
    * - Start-up after the supply ramp (ns)
      - at most 1000
-     - 34.8
-     - 34.7
-     - 64.2
-     - 35.0
+     - 31.8
+     - 31.9
+     - 63.2
+     - 31.8
      - extracted
    * - Detector reading at the centre level (mV)
      - at least 20 (plan)
-     - 6.5
-     - 3.3
-     - 7.7
-     - 13.3
+     - 5.8
+     - 2.8
+     - 6.6
+     - 12.4
      - extracted
    * - Detector law exponent
      -
@@ -304,32 +307,29 @@ differs from the table's by at most 0.02 dB at every corner.
      - 1.874
      - model
 
-The gain estimate misses the specification at slow_hot. There the LNA sits
-2 dB under the detector's centre level, reading A is about 1.9 mV (model,
-``make records`` on commit d1e6c84), and the detector's offset of up to
-1.3 mV over the 8 seeds (estimate bench at tt, ``signoff sim`` on commit
-77d5140) moves it. One seed's
-reading A is negative and gives no estimate. The IIP3 stretch is missed by
-the transistors and the model alike, and the detector reading misses the
-plan's 20 mV at every corner. Each is listed in ``signoff/pending``.
+The gain estimate meets the specification at every corner, 0.99 dB worst at
+slow_hot and 1.00 dB at slow_cold with the oxide's 0.31 dB included. The
+detector reading still misses the plan's 20 mV at every corner (2.8 mV at
+slow_hot against up to 1.3 mV of offset over the 8 seeds), and the crossings
+were not run on this design. Each is listed in ``signoff/pending``.
 
 Curves
 ------
 
 .. image:: sparameters.png
 
-S-parameters in normal mode at the four corners (extracted, ``make test`` on commit 5a5c325). The
+S-parameters in normal mode at the four corners (extracted, the clean-clone run of commit 2d8bfdf). The
 grey band is 2.40 to 2.50 GHz.
 
 .. image:: noise_figure.png
 
 Noise figure from .noise over the band, source at 290 K (extracted,
-``make test`` on commit 5a5c325).
+the clean-clone run of commit 2d8bfdf).
 
 .. image:: gain_temperature.png
 
 S21 and supply current over temperature at typical process and supply
-(extracted, ``make test`` on commit 5a5c325).
+(extracted, the clean-clone run of commit 2d8bfdf).
 
 .. image:: model_temperature.png
 
@@ -340,7 +340,7 @@ and the estimate's error over offset and oxide spread.
 
 .. image:: readings.png
 
-The detector reading through the modes at tt (extracted, ``make test`` on commit 5a5c325): normal
+The detector reading through the modes at tt (extracted, the clean-clone run of commit 2d8bfdf): normal
 mode, then reading A, reading B and A again, off, and readings entered from
 off.
 
@@ -357,10 +357,10 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 1. Raise TEST with EN high (reading A). Wait 200 ns and read
    V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B). Wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 13.49 dB and p = 1.931.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 11.41 dB and p = 1.939.
 
-Each reading settles to 1% of its final value within 135 ns of the edge that
-starts it at every CI corner (extracted, ``make test`` on commit 5a5c325), and within
+Each reading settles to 1% of its final value within 139 ns of the edge that
+starts it at every CI corner (extracted, the clean-clone run of commit 2d8bfdf), and within
 157.8 ns at every crossing of the specification's ranges (``make
 crossings`` on commit 77d5140), so 200 ns is a safe wait. A reading may also
 be entered from off, since the reference ladder and the detector's bias stay

@@ -1111,3 +1111,121 @@ reading B with the routed decoder moves every estimate up by about 0.09 dB
 through 20/p, and the bias OTA moves VG1 and so S21 and reading A. The two
 were not separated. This is not counted as a fifth attempt, since no change
 aimed at the estimate.
+
+Error of the gain estimate by term
+----------------------------------
+
+Before the detector is redesigned, each term of the estimate's error is
+found by substitution: the estimate bench at tt and slow_hot on the nominal
+design, with one part of the test mode made ideal at a time in a scratch
+copy (``make substitutions``, table in ``doc/substitutions.rst``). On the
+design as it stood before the paths were sized (main at 9f4a85f, K and p of
+that commit), slow_hot read -1.18 dB against -0.02 dB at tt. The path
+switches were the largest term: made ideal, they took 0.98 dB of the
+difference away. The detector's law and offset were not it (0.23 dB the
+other way), nor C_N (0.08 dB), the divider's wiring (0.16 dB), the LNA's
+compression (0.00 dB at slow_hot) or the step. With every part ideal
+0.29 dB was left.
+
+After the paths were sized (next note) and K and p taken again, the same
+table reads -0.07 dB at tt and -0.57 dB at slow_hot (``make substitutions``
+on commit aa587bf and the working tree after it, every row named there). The
+switches' share fell to 0.35 dB, and it is now the junctions of switch B and
+C_N on the divider's nodes, which the ideal switches remove with the
+resistance. The divider's wiring gives 0.09 dB, the lower tone -0.18 dB
+(this row keeps the drawn detector, so it holds the detector's law at the
+lower level as well as the LNA's compression, which at slow_hot is
+0.02 dB), and the step 0.02 dB. With every part ideal, 0.30 dB is still
+left between slow_hot and tt. It was not found by substitution. The likely
+candidate, untested, is the MIM's cap-low corner at slow_hot through the
+MIM's share of the divider, which an ideal C_N held at its tt value does
+not follow.
+
+Test paths sized
+----------------
+
+The paths bench runs AC at 2.45 GHz from TONE to DIN in each reading mode
+and prints five terms against their ideal: path A (RFOUT per tone against
+S21 with TEST high), path T (DIN per RFOUT in reading A), path B (DIN per
+tone in reading B), TONE's loading and DIN's load between the readings.
+Each ideal counts the 1.82 fF of extracted wiring beside every MIM unit,
+which does not follow the MIM corner. Made ideal one at a time in scratch
+copies, the series switches of paths A and T held the whole of their terms,
+the w = 4 shunt of path T most of DIN's (its load differed 1.0 dB between
+the readings), and switch B and C_N's junctions path B's.
+
+==================  ===========  ==================  ===============================
+Device              Before       After               Reason
+==================  ===========  ==================  ===============================
+xsa, path A         w = 10       w = 48, nf = 6      16 ohm at tt, 10 to 25 ohm over
+                                                     the corners, against 80 to 125
+xha, path A shunt   w = 4        w = 16, nf = 2      TONE's load between readings
+xst, path T         w = 10       w = 80, nf = 10     the loss goes with R squared
+xht, path T shunt   w = 4        w = 32, nf = 4      DIN's load between readings
+xsb, xhb, path B    w = 32       w = 64, nf = 8      path B's loss is first order,
+                                                     since DIN's load is lossy
+xrn, n to 0 V       20 kohm      about 5 kohm        reading B settles after the
+                                                     wider switches' charge
+C_N                 16 cells     one nfet, nf = 16   half the junction on n
+==================  ===========  ==================  ===============================
+
+The spread of each term over tt, slow_hot, slow_cold and fast_cold, from
+``signoff sim signoff/lna.toml paths`` at the four corners and
+``python -m frontend.paths --corners`` on commit 088fd8d, and again on
+commit 2d8bfdf with every figure the same but TONE's spread (0.037 dB):
+
+===========================  ======  ========  =========  =========  =============  ============
+Term (dB)                    tt      slow_hot  slow_cold  fast_cold  spread before  spread after
+===========================  ======  ========  =========  =========  =============  ============
+path A                       -0.001  -0.035    -0.004     +0.013     0.430          0.048
+path T                       -0.038  -0.068    -0.039     -0.023     0.599          0.045
+path B                       -0.040  -0.140    -0.075     +0.049     0.301          0.190
+TONE's loading               +0.073  +0.062    +0.098     +0.087     0.093          0.036
+DIN's load between readings  -0.149  -0.122    -0.168     -0.133     0.656          0.046
+reading ratio, all five      -0.075  -0.023    -0.038     -0.105     1.478          0.082
+===========================  ======  ========  =========  =========  =============  ============
+
+Path B misses the 0.05 dB aim. Its attempts, as spread over the CI corners:
+the first design 0.301 dB; xsb at w = 64, whose own resistance term fell to
+0.047 dB while its extra junction kept path B near 0.26 dB; C_N drawn as one
+16-finger nfet, which halves n's junction, 0.186 dB, and 0.190 dB with the
+5 kohm return (kept); C_N fingers of L = 1.4, 1.5 and 2 um in scratch
+copies, 0.171, 0.169 and 0.163 dB, not kept because the channel's RC at
+2.45 GHz grows with L squared and the quasi-static model does not show it.
+With no junction on n at all, which can't be built, the term is 0.134 dB,
+and 0.018 dB with switch B also ideal. A pfet C_N with its gate on n
+drifted -1.9 to +1.2% over the corners in a capacitance probe, no better,
+and an isolated p-well under C_N (by hand, not simulated) would add a well
+junction that moves 21%. What is left is the junctions on n and m and
+switch B's resistance, which sizing alone can't remove, so the row stays in
+``signoff/pending``. The reading ratio as a whole moves 0.082 dB.
+
+The wider switches cost RFIN and RFOUT some off-state load. Against the
+9f4a85f design, S11 at fast_cold went from -8.42 to -8.27 dB (limit -8),
+S22 at slow_hot from -13.9 to -13.1 dB, and S21 and NF moved by 0.04 dB or
+less (sparams and noise at the four corners, commit 088fd8d). S21 with
+TEST high now sits 0.12 dB under the normal-mode S21 at tt, against 0.57 dB
+before.
+
+Reading tolerance and step
+--------------------------
+
+The estimate and detector_law benches read a DC level of a few mV after an
+RF envelope, and at ngspice's default reltol of 1e-3 the readings were not
+converged in step at all: from 20 to 10 to 5 ps the tt estimate went 15.470,
+15.336 and 15.404 dB, and the readings moved by up to 4%. The decks now run
+with KLU at reltol 1e-4 and keep the 20 ps step. There, halving the step
+moves the estimate by 0.015 dB at tt and 0.003 dB at slow_hot (seedless
+runs, estimate bench), within 0.014 dB of runs at reltol 1e-5. At 1e-4 the
+estimate moved 0.144 dB from 10 to 5 ps, so the setting holds for 10 to
+20 ps only. The tighter tolerance moved p from 2.042 to about 1.93, while
+the shorter holds left it alone. The function bench keeps reltol 1e-3 at
+20 ps: its rows are the transient gain and the settling times, which were
+not shown converged in step (listed in ``signoff/pending``).
+
+The estimate bench now holds five readings for 350 ns each (no tone, A,
+A and B with the tone 10 dB lower, B), and saves only the nodes its figures
+use. It prints S21 with TEST high beside the normal-mode S21, the
+offset-free estimate and the estimate at the lower tone. The junction
+netlists merge identical parallel fingers, and together these took a
+seedless estimate run at tt from 388 to 93 CPU seconds on a loaded machine.

@@ -9,7 +9,8 @@ R1 to R9 come from the first review (Design review of the plan), C1 to C3
 from the second, V1 to V13 from the review of the first cut (Design review
 of the plan, section Review of the first cut), and W1 to W6 from the review
 of the drawn core (same document, section Review of the drawn core). W7 to
-W14 of that review concern the gain test and are not in this table yet. A
+W10 of that review concern the detector's redesign and are not in this
+table yet. A
 bench named here is in ``signoff/lna.toml``; "every corner" means tt,
 slow_hot, slow_cold and fast_cold.
 
@@ -282,3 +283,52 @@ slow_hot, slow_cold and fast_cold.
      - NF at tt is 2.79 dB with the gate resistance; 4.39 dB at slow_hot and
        4.38 dB at fs_hot (``make crossings`` on this design).
      - noise_figure row at every corner, ``doc/crossings.rst``
+   * - W11
+     - The estimate's error table left out the LNA's compression of the tone,
+       and the offset and law lines were worked at a centre the text did not
+       fix.
+     - moderate
+     - The estimate bench holds both readings at the full tone and 10 dB
+       lower in every run and prints the estimate at both and their
+       difference (``compression_db``), at every corner. The substitution
+       table carries the lower tone as a term. The error budget itself is
+       the detector's redesign, still open.
+     - estimate bench at every corner (``estimate_low_db``,
+       ``compression_db``), ``doc/substitutions.rst``
+   * - W12
+     - The estimate at slow_hot had an unexplained systematic part, and the
+       readings were taken at a step that was not shown converged.
+     - serious
+     - The terms were found by substitution at tt and slow_hot (Design notes,
+       Error of the gain estimate by term): the path switches were the
+       largest, 0.98 dB, and 0.30 dB is left with every part ideal on the
+       sized paths. The reading decks run at reltol 1e-4 with KLU, where
+       halving the 20 ps step moves the estimate by 0.015 dB at tt and
+       0.003 dB at slow_hot. The offset's share waits for the detector's
+       redesign.
+     - ``make substitutions``, the step runs in the Design notes (Reading
+       tolerance and step), gain_estimate row, ``tests/test_estimate.py``
+       (the reading decks' step and tolerance)
+   * - W13
+     - CI did not fit a two-core machine: 202 CPU minutes, 122 of them in
+       the estimate bench.
+     - serious
+     - 350 ns holds, only the figures' nodes saved, parallel extracted
+       fingers merged into one instance, and KLU. The whole CI's CPU time
+       is measured with ``time`` on the clean-clone run and written in the
+       README beside it.
+     - README (Results), the clean-clone run it names
+   * - W14
+     - The estimate's systematic error at low supply and 120 C sat in the
+       test paths: from tt to ss, 120 C, 1.62 V, path A gave -0.63 dB,
+       path T -0.43 dB and path B +0.57 dB.
+     - serious
+     - Path A and T switches widened to w = 48 and 80, their shunts to 16
+       and 32, path B's to 64, C_N drawn as one 16-finger device (Design
+       notes, Test paths sized). Paths A and T now move 0.048 and 0.045 dB
+       over the CI corners and the reading ratio 0.082 dB. Path B still
+       moves 0.190 dB against the 0.05 dB aim, from the junctions on n and m,
+       and stays in ``signoff/pending``. S21 with TEST high is printed
+       beside the normal-mode S21 at every corner.
+     - paths bench at every corner, estimate bench (``s21_test_db``),
+       ``tests/test_paths.py``, ``doc/substitutions.rst``

@@ -26,8 +26,14 @@ TEST, EN --> [ test_control ] --> core, detector and path enables
 
 ## Results
 
-Every figure below comes from one whole run, `make test` on commit 5a5c325
-(2026-12-23), which ran `signoff run` on each configuration in `signoff/`. In
+Every figure below comes from one whole run, `.ci/run` on a clean clone of
+commit 2d8bfdf beside a copy of shared/ with an empty HOME (2026-12-24),
+which ran `signoff run` on each configuration in `signoff/`. That run took
+15.6 minutes on 8 cores and 100.3 CPU minutes (user 99.7 and system 0.6, from
+`time`), against CI's 120 CPU minutes. It failed only because signoff/pending
+still listed gain_estimate, which the run met; the next commit removed that
+row, and the clean-clone run on the commit that carries this README is the
+one CI judges. In
 that run the four drawn leaves (rf_pair, bias_ota, injector_caps,
 envelope_detector) are simulated from their extracted netlists with
 capacitance, and the routed decoder's kit cells, replica_mirror, the coils and
@@ -40,31 +46,31 @@ the crossings outside CI are in `doc/crossings.rst`.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz (dB) | at least 9 | 15.42 | 11.13 | 15.69 | 18.35 | extracted leaves | met |
-| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8 | -16.2 | -20.4 | -17.0 | -12.2 | extracted leaves | met |
-| Worst S22, 2.40 to 2.50 GHz (dB), project row | at most -10 | -16.4 | -16.6 | -16.1 | -14.5 | extracted leaves | met |
-| Least mu, 0.1 to 10 GHz | at least 1 | 1.050 | 1.053 | 1.052 | 1.052 | extracted leaves | met |
-| Worst noise figure, 2.40 to 2.50 GHz (dB) | at most 5.0 | 2.85 | 4.58 | 2.60 | 1.97 | extracted leaves | met |
-| Gain change, -20 to 120 C (dB) | at most 2.5 | 2.21 | | | | extracted leaves | met |
-| Supply current change, -20 to 120 C (%) | at most 15 | 9.5 | | | | extracted leaves | met |
-| Power, test mode off (mW) | at most 11.5 | 7.83 | | | | extracted leaves | met |
-| Gain estimate error (dB) | at most 1.5 | 1.00 | 5.08, one seed void | 1.06 | 1.33 | extracted leaves | missed at slow_hot |
-| Transient gain (dB) | at least 9 | 15.10 | 10.88 | 15.21 | 17.99 | extracted leaves | met |
-| Slowest reading settling (ns) | at most 200 | 108.1 | 126.7 | 135.0 | 109.1 | extracted leaves | met |
-| Reading A entered from off (ns) | at most 200 | 106.2 | 90.1 | 134.3 | 104.7 | extracted leaves | met |
-| Reading B entered from off (ns) | at most 200 | 80.7 | 102.4 | 92.7 | 109.1 | extracted leaves | met |
-| Start-up (ns) | at most 1000 | 34.8 | 34.7 | 64.2 | 35.0 | extracted leaves | met |
-| OTA phase margin (deg) | at least 45 | 66.1 | 67.2 | 68.0 | 65.4 | extracted leaves | met |
-| M1 ZTC margin (mV) | at least 0 | 35.5 | | | | extracted leaves | met |
-| M2 ZTC margin (mV) | at least 0 | 35.5 | | | | extracted leaves | met |
-| Model against transistor S21 (dB) | at most 0.5 at tt | 0.004 | 0.004 | 0.002 | 0.009 | model and extracted leaves | met (corners other than tt: stretch) |
+| S21 at 2.45 GHz (dB) | at least 9 | 15.49 | 11.80 | 16.23 | 17.29 | extracted leaves | met |
+| Worst S11, 2.40 to 2.50 GHz (dB) | at most -8 | -11.73 | -14.75 | -12.52 | -8.25 | extracted leaves | met |
+| Worst S22, 2.40 to 2.50 GHz (dB), project row | at most -10 | -18.00 | -13.08 | -14.72 | -12.73 | extracted leaves | met |
+| Least mu, 0.1 to 10 GHz | at least 1 | 1.019 | 1.022 | 1.018 | 1.017 | extracted leaves | met |
+| Worst noise figure, 2.40 to 2.50 GHz (dB) | at most 5.0 | 2.79 | 4.40 | 2.61 | 1.90 | extracted leaves | met |
+| Gain change, -20 to 120 C (dB) | at most 2.5 | 2.32 |  |  |  | extracted leaves | met |
+| Supply current change, -20 to 120 C (%) | at most 15 | 13.4 |  |  |  | extracted leaves | met |
+| Power, test mode off (mW) | at most 11.5 | 9.98 |  |  |  | extracted leaves | met |
+| Gain estimate error (dB) | at most 1.5 | 0.89 | 0.99 | 1.00 | 0.83 | extracted leaves | met |
+| Transient gain (dB) | at least 9 | 15.25 | 11.56 | 15.96 | 17.02 | extracted leaves | met |
+| Slowest reading settling (ns) | at most 200 | 107.5 | 129.5 | 138.3 | 105.3 | extracted leaves | met |
+| Reading A entered from off (ns) | at most 200 | 105.7 | 102.6 | 137.9 | 103.8 | extracted leaves | met |
+| Reading B entered from off (ns) | at most 200 | 70.2 | 109.6 | 83.0 | 105.3 | extracted leaves | met |
+| Start-up (ns) | at most 1000 | 31.8 | 31.9 | 63.2 | 31.8 | extracted leaves | met |
+| OTA phase margin (deg) | at least 45 | 65.7 | 66.9 | 67.7 | 65.1 | extracted leaves | met |
+| M1 ZTC margin (mV) | at least 0 | 69.4 |  |  |  | extracted leaves | met |
+| M2 ZTC margin (mV) | at least 0 | 24.6 |  |  |  | extracted leaves | met |
+| Model against transistor S21 (dB) | at most 0.5 at tt | 0.054 | 0.084 | 0.044 | 0.037 | model and extracted leaves | met (corners other than tt: stretch) |
 | Decoder testbench failures | 0 | 0 | | | | RTL and Yosys netlist | met |
 | Decoder unknown outputs after power-up | 0 | 0 | | | | RTL and Yosys netlist | met |
 | Decoder flow violations | 0 | 0 | | | | routed decoder | met |
 | Decoder slack at the slow and fast corners (ns) | at least 0 | 0.94 and 0.53 | | | | routed decoder | met |
-| IIP3 (dBm), stretch | at least -10 | -14.7 | | | | extracted leaves | missed |
-| Noise figure (dB), stretch | at most 4.0 | 2.85 | | | | extracted leaves | met |
-| Detector centre reading (mV), stretch | at least 20 | 6.5 | 3.3 | 7.7 | 13.3 | extracted leaves | missed |
+| IIP3 (dBm), stretch | at least -10 | -5.2 |  |  |  | extracted leaves | met |
+| Noise figure (dB), stretch | at most 4.0 | 2.79 |  |  |  | extracted leaves | met |
+| Detector centre reading (mV), stretch | at least 20 | 5.8 | 2.8 | 6.6 | 12.4 | extracted leaves | missed |
 
 The same run signs off each leaf's own configuration (`signoff/rf_pair.toml`,
 `bias_ota.toml`, `injector_caps.toml`, `envelope_detector.toml`): zero DRC
@@ -75,18 +81,22 @@ ladder_digits_swapped (caught by ztc_m1), reading_selects_swapped (caught by
 logic_bench), replica_top_tenfold (caught by s21) and dummy_gate_floating
 (caught by rf_pair's LVS) are all caught.
 
-The estimate misses at slow_hot, where the LNA sits 2 dB under the detector's
-centre level and reading A is about 1.9 mV (model, `make records` on commit
-d1e6c84) against up to 1.3 mV of detector
-offset (estimate bench at tt, 8 seeds, on commit 77d5140). One seed's reading A is negative, so it gives no estimate. Each open
-item is listed with its reason in `signoff/pending`.
+The estimate is met at every corner, 0.99 dB worst at slow_hot and 1.00 dB
+at slow_cold, with the oxide's 0.31 dB included. The sized test paths moved
+the reading ratio's centre to about 11.4 dB of S21, next to slow_hot, so the
+detector's offset there now acts on two readings of about the same size.
+The gain test is not robust yet: the centre reading at slow_hot is 2.8 mV
+against up to 1.3 mV of offset, the crossings were not run on this design
+(they missed at the hot crossings before), and the offset-free estimate's
+systematic part is 0.54 to 0.59 dB at slow_hot against the plan's 0.5 dB.
+Each open item is listed with its reason in `signoff/pending`.
 
 ![Gain and supply current over temperature at tt](doc/gain_temperature.png)
 
 ![Detector readings through the modes at tt](doc/readings.png)
 
 `make plots` drew the two plots above, and the S-parameter and noise figure
-plots of the datasheet, from the records of the same run (commit 5a5c325).
+plots of the datasheet, from the records of the same run (commit 2d8bfdf).
 
 ![Drawn core leaves](doc/core_layout.png)
 
@@ -102,8 +112,15 @@ applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
 K and p are design constants taken at tt from the detector_law bench and the
 8 seeds of the estimate bench, the same runs that `signoff run` makes there,
 made with `signoff sim signoff/lna.toml detector_law estimate --corner tt
---samples 8` on commit de6e0de with the four leaves extracted (see
-`frontend/estimate.py`), so the tester never needs to know the corner.
+--samples 8` on commit aa587bf with the four leaves extracted and the test
+paths sized (see `frontend/estimate.py`), so the tester never needs to know
+the corner. The same tt seeds in the clean-clone run of commit 2d8bfdf read
+an estimate error of 0.44 to 0.89 dB, the oxide's 0.31 dB included.
+
+`make substitutions` runs the estimate at tt and slow_hot with one part of the
+test mode made ideal at a time, in scratch copies under build/substitutions,
+and writes `doc/substitutions.rst` (16 runs, about 33 CPU minutes;
+`SUBSTITUTION_JOBS` sets the cores of each run).
 
 ## Set-up
 
