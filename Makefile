@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := sparams noise tempco supply function estimate linearity stability ztc
+BENCHES := sparams noise tempco supply function estimate offset linearity stability ztc
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
