@@ -198,8 +198,8 @@ def offset_free_db(va, vb, offset):
     return estimate_db(va - offset, vb - offset)
 
 
-def main():
-    folder = run_dir()
+def figures(folder):
+    """Every figure of the bench, in the order printed, from the tables that its deck wrote in folder."""
 
     def ports(prefix):
         return [read_table(os.path.join(folder, f"{prefix}_port{port}.txt")) for port in (1, 2)]
@@ -208,19 +208,20 @@ def main():
     gain_test = s21_db(*ports("estimate_test"))
     held = holds(read_table(os.path.join(folder, "estimate_tran.txt")))
     offset, va, vb = held["offset"], held["va"], held["vb"]
+    values = {}
 
     # the locked row's figures: two readings at full level
     estimate = estimate_db(va, vb)
-    report("va_mv", va * 1e3)
-    report("vb_mv", vb * 1e3)
-    report("offset_mv", offset * 1e3)
-    report("s21_db", gain)
-    report("estimate_db", estimate)
-    report("k_db", gain - estimate_db(va, vb, offset_db=0.0))
-    report("error_db", abs(estimate - gain) + OXIDE_DB)
+    values["va_mv"] = va * 1e3
+    values["vb_mv"] = vb * 1e3
+    values["offset_mv"] = offset * 1e3
+    values["s21_db"] = gain
+    values["estimate_db"] = estimate
+    values["k_db"] = gain - estimate_db(va, vb, offset_db=0.0)
+    values["error_db"] = abs(estimate - gain) + OXIDE_DB
 
     # S21 with the paths of reading A on
-    report("s21_test_db", gain_test)
+    values["s21_test_db"] = gain_test
 
     # Offset-free estimates at full level and 10 dB lower, where the offset
     # would be a large share of the readings. The error carries the oxide term,
@@ -228,17 +229,23 @@ def main():
     # reads lower.
     offset_free = offset_free_db(va, vb, offset)
     low = offset_free_db(held["va_low"], held["vb_low"], offset)
-    report("estimate_offset_free_db", offset_free)
-    report("offset_free_error_db", abs(offset_free - gain) + OXIDE_DB)
-    report("va_low_mv", held["va_low"] * 1e3)
-    report("vb_low_mv", held["vb_low"] * 1e3)
-    report("estimate_low_db", low)
-    report("compression_db", low - offset_free)
+    values["estimate_offset_free_db"] = offset_free
+    values["offset_free_error_db"] = abs(offset_free - gain) + OXIDE_DB
+    values["va_low_mv"] = held["va_low"] * 1e3
+    values["vb_low_mv"] = held["vb_low"] * 1e3
+    values["estimate_low_db"] = low
+    values["compression_db"] = low - offset_free
 
     names = ("offset", "a", "a_low", "b_low", "b")
     for name in names:
-        report(f"settle_{name}_ns", 1e9 * held[f"settle_{name}"])
-    report("settle_ns", 1e9 * max(held[f"settle_{name}"] for name in names))
+        values[f"settle_{name}_ns"] = 1e9 * held[f"settle_{name}"]
+    values["settle_ns"] = 1e9 * max(held[f"settle_{name}"] for name in names)
+    return values
+
+
+def main():
+    for name, value in figures(run_dir()).items():
+        report(name, value)
 
 
 if __name__ == "__main__":

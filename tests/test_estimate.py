@@ -224,6 +224,17 @@ def test_main_figures(tmp_path, monkeypatch, capsys, va, vb):
     assert values["s21_test_db"] == pytest.approx(10.4, abs=1e-4)
 
 
+def test_main_prints_the_figures_of_a_folder(tmp_path, monkeypatch, capsys):
+    write_ports(tmp_path, 11.0)
+    write_tran(tmp_path, tran_table(0.3e-3, 12e-3, 9e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    estimate.main()
+    lines = capsys.readouterr().out.strip().splitlines()
+    found = estimate.figures(tmp_path)
+    assert [line.split(" = ")[0] for line in lines] == list(found)
+    assert lines == [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
 def test_offset_free_and_low_level_figures(tmp_path, monkeypatch, capsys):
     # 1 mV of offset on A and B of 13 and 10 mV, and at the low level A rising
     # 1.0 mV and B 1.1 mV over it, so the low level reads 1.3 dB under full
