@@ -40,7 +40,7 @@ ERROR_LINE = re.compile(r"^\s*error\b|error:|fatal|timestep too small|singular m
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise SpiceDataError(f"{name} is not set; run the model bench through signoff")
+        raise SpiceDataError(f"{name} is not set; run the bench through signoff")
     return value
 
 
