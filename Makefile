@@ -24,7 +24,11 @@ LIBERTY_fast := $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
 CROSSING_BENCHES := sparams noise stability function estimate
 
-.PHONY: all venv test pytest signoff plots touchstone layout junctions picture logic flow decoder-netlist crossings cap-term substitutions records $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
+# estimate at the seeds of frontend/seeds.py, run outside CI
+SEED_CORNERS := tt slow_hot slow_cold fast_cold
+SEEDS_JOBS ?= 3
+
+.PHONY: all venv test pytest signoff plots touchstone layout junctions picture logic flow decoder-netlist crossings cap-term substitutions records seeds seeds-draw $(BENCHES:%=bench-%) $(CROSSINGS:%=crossing-%) clean
 
 all: $(BENCHES:%=bench-%)
 	@for bench in $(BENCHES); do \
@@ -120,6 +124,27 @@ crossings: $(CROSSINGS:%=crossing-%)
 $(CROSSINGS:%=crossing-%): crossing-%: venv junctions
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 --out build/crossings/$* > build/crossings-$*.log 2>&1
+
+# A corner whose row misses must keep its run, so each run's exit is ignored
+# here and the table fails on any seed that has no figures. The commit and tree
+# are recorded before the runs.
+seeds: venv junctions
+	@mkdir -p build/seeds
+	$(PYTHON) -m frontend.seeds_table source build/seeds/source.json
+	@for corner in $(SEED_CORNERS); do \
+	  echo "== seeds at $$corner"; \
+	  signoff sim seeds/seeds.toml seeds --corner $$corner -j $(SEEDS_JOBS) --out build/seeds/$$corner > build/seeds/$$corner.log 2>&1; \
+	  tail -n 3 build/seeds/$$corner.log; \
+	done
+	$(PYTHON) -m frontend.seeds_table write doc/seeds.rst --source build/seeds/source.json --command 'make seeds' \
+	  $(foreach corner,$(SEED_CORNERS),$(corner)=build/seeds/$(corner))
+
+# the seeded command at seeds 1 and 2 against the estimate bench's own samples 1 and 2, at tt
+seeds-draw: venv junctions
+	@mkdir -p build/seeds
+	signoff sim seeds/seeds.toml estimate seeds_draw --corner tt --samples 2 -j $(SEEDS_JOBS) --out build/seeds/draw > build/seeds/draw.log 2>&1 \
+	  || { cat build/seeds/draw.log; exit 1; }
+	$(PYTHON) -m frontend.seeds_table draw build/seeds/draw
 
 # The estimate's cap-corner term: the estimate bench at tt with the resistors
 # low and the capacitors high, against the tt_low crossing of make crossings.
