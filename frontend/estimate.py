@@ -199,7 +199,11 @@ def offset_free_db(va, vb, offset):
 
 
 def figures(folder):
-    """Every figure of the bench, in the order printed, from the tables that its deck wrote in folder."""
+    """Every figure of the bench as (name, value) pairs, in the order printed, from the tables in folder.
+
+    Each pair comes as soon as it is known, so readings that can give no
+    estimate still leave the readings and S21 ahead of the failure.
+    """
 
     def ports(prefix):
         return [read_table(os.path.join(folder, f"{prefix}_port{port}.txt")) for port in (1, 2)]
@@ -208,20 +212,19 @@ def figures(folder):
     gain_test = s21_db(*ports("estimate_test"))
     held = holds(read_table(os.path.join(folder, "estimate_tran.txt")))
     offset, va, vb = held["offset"], held["va"], held["vb"]
-    values = {}
 
     # the locked row's figures: two readings at full level
+    yield "va_mv", va * 1e3
+    yield "vb_mv", vb * 1e3
+    yield "offset_mv", offset * 1e3
+    yield "s21_db", gain
     estimate = estimate_db(va, vb)
-    values["va_mv"] = va * 1e3
-    values["vb_mv"] = vb * 1e3
-    values["offset_mv"] = offset * 1e3
-    values["s21_db"] = gain
-    values["estimate_db"] = estimate
-    values["k_db"] = gain - estimate_db(va, vb, offset_db=0.0)
-    values["error_db"] = abs(estimate - gain) + OXIDE_DB
+    yield "estimate_db", estimate
+    yield "k_db", gain - estimate_db(va, vb, offset_db=0.0)
+    yield "error_db", abs(estimate - gain) + OXIDE_DB
 
     # S21 with the paths of reading A on
-    values["s21_test_db"] = gain_test
+    yield "s21_test_db", gain_test
 
     # Offset-free estimates at full level and 10 dB lower, where the offset
     # would be a large share of the readings. The error carries the oxide term,
@@ -229,22 +232,21 @@ def figures(folder):
     # reads lower.
     offset_free = offset_free_db(va, vb, offset)
     low = offset_free_db(held["va_low"], held["vb_low"], offset)
-    values["estimate_offset_free_db"] = offset_free
-    values["offset_free_error_db"] = abs(offset_free - gain) + OXIDE_DB
-    values["va_low_mv"] = held["va_low"] * 1e3
-    values["vb_low_mv"] = held["vb_low"] * 1e3
-    values["estimate_low_db"] = low
-    values["compression_db"] = low - offset_free
+    yield "estimate_offset_free_db", offset_free
+    yield "offset_free_error_db", abs(offset_free - gain) + OXIDE_DB
+    yield "va_low_mv", held["va_low"] * 1e3
+    yield "vb_low_mv", held["vb_low"] * 1e3
+    yield "estimate_low_db", low
+    yield "compression_db", low - offset_free
 
     names = ("offset", "a", "a_low", "b_low", "b")
     for name in names:
-        values[f"settle_{name}_ns"] = 1e9 * held[f"settle_{name}"]
-    values["settle_ns"] = 1e9 * max(held[f"settle_{name}"] for name in names)
-    return values
+        yield f"settle_{name}_ns", 1e9 * held[f"settle_{name}"]
+    yield "settle_ns", 1e9 * max(held[f"settle_{name}"] for name in names)
 
 
 def main():
-    for name, value in figures(run_dir()).items():
+    for name, value in figures(run_dir()):
         report(name, value)
 
 

@@ -230,9 +230,19 @@ def test_main_prints_the_figures_of_a_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     estimate.main()
     lines = capsys.readouterr().out.strip().splitlines()
-    found = estimate.figures(tmp_path)
-    assert [line.split(" = ")[0] for line in lines] == list(found)
-    assert lines == [f"{name} = {value:.6g}" for name, value in found.items()]
+    found = list(estimate.figures(tmp_path))
+    assert lines == [f"{name} = {value:.6g}" for name, value in found]
+
+
+def test_readings_that_give_no_estimate_come_first(tmp_path):
+    write_ports(tmp_path, 11.0)
+    write_tran(tmp_path, tran_table(-3e-3, -0.2e-3, -0.1e-3, va_low=-2.5e-3, vb_low=-2.6e-3))
+    found = {}
+    with pytest.raises(SpiceDataError, match="must be positive"):
+        for name, value in estimate.figures(tmp_path):
+            found[name] = value
+    assert list(found) == ["va_mv", "vb_mv", "offset_mv", "s21_db"]
+    assert found["va_mv"] == pytest.approx(-0.2, rel=1e-3)
 
 
 def test_offset_free_and_low_level_figures(tmp_path, monkeypatch, capsys):
