@@ -72,14 +72,24 @@ def seeded_deck(header_path, header_text, netlist):
 
 
 def run_seed(seed, header_text, netlist, folder):
-    """Run the estimate deck at one seed in its own folder, and return the bench's figures."""
+    """Run the estimate deck at one seed in its own folder.
+
+    Returns the figures that the bench gave, and the error that stopped it
+    or None. Readings that can give no estimate still come with S21.
+    """
     os.makedirs(folder)
     header_path = os.path.join(folder, "header.spice")
     seeded = seeded_header(header_text, seed)
     with open(header_path, "w") as handle:
         handle.write(seeded)
     run_deck("estimate", seeded_deck(header_path, seeded, netlist), folder)
-    return estimate.figures(folder)
+    values = {}
+    try:
+        for name, value in estimate.figures(folder):
+            values[name] = value
+    except SpiceDataError as error:
+        return values, error
+    return values, None
 
 
 def main(argv=None):
@@ -105,10 +115,13 @@ def main(argv=None):
     except OSError as error:
         raise SpiceDataError(f"cannot read {header}: {error}") from error
 
-    values = run_seed(seed, header_text, netlist, os.path.join(folder, f"seed_{seed}"))
+    values, failure = run_seed(seed, header_text, netlist, os.path.join(folder, f"seed_{seed}"))
     report("seed", seed)
     for name in FIGURES:
-        report(name, values[name])
+        if name in values:
+            report(name, values[name])
+    if failure is not None:
+        raise failure
 
 
 if __name__ == "__main__":

@@ -126,6 +126,23 @@ def test_failed_run_exits_non_zero(signoff_run, tmp_path, monkeypatch, capsys, s
     assert "error_db" not in capsys.readouterr().out
 
 
+def test_readings_without_an_estimate_are_printed_and_fail(signoff_run, tmp_path, monkeypatch, capsys):
+    tables = tmp_path / "negative"
+    tables.mkdir()
+    write_ports(tables, 11.8)
+    write_tran(tables, tran_table(-2.8e-3, -0.18e-3, -0.09e-3, va_low=-2.5e-3, vb_low=-2.6e-3))
+    monkeypatch.setenv("TABLES", str(tables))
+    use_ngspice(tmp_path, monkeypatch, 'cp "$TABLES"/*.txt .\n')
+    with pytest.raises(SystemExit) as exit_info:
+        seeds.main_guard(lambda: seeds.main([]))
+    assert exit_info.value.code != 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.strip().splitlines())
+    assert list(printed) == ["seed", "offset_mv", "va_mv", "vb_mv", "s21_db"]
+    assert float(printed["va_mv"]) == pytest.approx(-0.18, rel=1e-3)
+    assert "must be positive" in captured.err
+
+
 def test_missing_startup_file_fails(signoff_run, tmp_path, monkeypatch):
     use_ngspice(tmp_path, monkeypatch, 'cp "$TABLES"/*.txt .\n')
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))

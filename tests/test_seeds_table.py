@@ -6,7 +6,7 @@ import pytest
 
 from frontend import seeds_table
 from frontend.seeds import FIGURES, SEEDS
-from frontend.seeds_table import corner_figures, main, read_figures, render, row_limit, worst
+from frontend.seeds_table import corner_figures, main, read_figures, render, row_limit, seed_figures, worst
 from frontend.spicedata import SpiceDataError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -45,8 +45,8 @@ def test_table_from_known_figures(tmp_path):
     assert f"commit {'a' * 12} (tree {'b' * 12}, the commit's own)" in text
     assert re.search(r"^tt +98 +2\.10 +missed$", text, re.M)
     assert re.search(r"^slow_hot +98 +1\.00 +met$", text, re.M)
-    assert re.search(r"^37 +-0\.925 +13\.00 +6\.00 +15\.50 +16\.00 +1\.70 +missed$", text, re.M)
-    assert re.search(r"^17 +-0\.425 +13\.00 +6\.00 +15\.50 +16\.00 +0\.90 +met$", text, re.M)
+    assert re.search(r"^37 +-0\.925 +13\.000 +6\.000 +15\.50 +16\.00 +1\.70 +missed$", text, re.M)
+    assert re.search(r"^17 +-0\.425 +13\.000 +6\.000 +15\.50 +16\.00 +0\.90 +met$", text, re.M)
     assert len(re.findall(r" missed$", text, re.M)) == 3
 
 
@@ -74,6 +74,46 @@ def test_worst_of_nothing_fails():
         worst({})
 
 
+def no_estimate(tmp_path, corner="slow_hot"):
+    """A corner whose sample 6 gave readings and S21 but no estimate."""
+    run = write_corner(tmp_path / corner, corner, [1.2, 2.4, 0.8, 2.6, 1.7, 0.0])
+    log = run / "spec" / "seeds" / f"{corner}_sample_6" / "command.log"
+    log.write_text(f"seed = {SEEDS[5]}\noffset_mv = -2.81\nva_mv = -0.183\nvb_mv = -0.0871\ns21_db = 11.8\n"
+                   "error: readings must be positive: A -0.1827 mV, B -0.08707 mV\n")
+    return run
+
+
+def test_seed_without_an_estimate_is_missed(tmp_path):
+    run = no_estimate(tmp_path)
+    output = tmp_path / "seeds.rst"
+    assert main(["write", str(output), f"slow_hot={run}", "--source", str(write_record(tmp_path / "source.json"))]) == 0
+    text = output.read_text()
+    assert re.search(rf"^slow_hot +{SEEDS[5]} +no estimate +missed$", text, re.M)
+    assert re.search(rf"^{SEEDS[5]} +-2\.810 +-0\.183 +-0\.087 +11\.80 +none +none +missed$", text, re.M)
+    assert f'Seed {SEEDS[5]} gives no estimate, because the bench stopped with "readings must be positive' in text
+
+
+@pytest.mark.parametrize("order", [(17, 98), (98, 17)])
+def test_no_estimate_is_worse_than_any_error(order):
+    figures = {17: figures_for(17, 9.0), 98: {"seed": 98, "offset_mv": -2.8, "va_mv": -0.2, "vb_mv": -0.1,
+                                               "s21_db": 11.8, "failure": "readings must be positive"}}
+    assert worst({seed: figures[seed] for seed in order}) == (98, None)
+
+
+@pytest.mark.parametrize("text", [
+    "seed = 98\nerror: readings must be positive\n",
+    "seed = 98\noffset_mv = -2.8\nva_mv = 1\nvb_mv = 1\ns21_db = 11.8\nerror_db = 0.9\n",
+    "seed = 98\noffset_mv = -2.8\nva_mv = 1\nvb_mv = 1\ns21_db = 11.8\nestimate_db = 11\nerror_db = 0.9\nerror: late\n",
+    "seed = 98\noffset_mv = -2.8\nva_mv = -1\nvb_mv = -1\ns21_db = 11.8\nerror: one\nerror: two\n",
+    "seed = 98\noffset_mv = -2.8\nva_mv = 1\nvb_mv = 1\ns21_db = 11.8\n",
+])
+def test_incomplete_seed_fails(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(SpiceDataError):
+        seed_figures(path)
+
+
 def test_missing_sample_fails(tmp_path):
     run = write_corner(tmp_path / "tt", "tt", [1.0] * len(SEEDS))
     (run / "spec" / "seeds" / "tt_sample_4" / "command.log").unlink()
@@ -92,6 +132,7 @@ def test_garbled_log_fails():
     ("seed = 17\nseed = 17\n", "twice"),
     ("seed = nan\n", "cannot read the line"),
     ("", "has no"),
+    ("error_db = 0.9\nerror: readings must be positive\n", "must be positive"),
 ])
 def test_incomplete_log_fails(tmp_path, text, message):
     path = tmp_path / "command.log"
