@@ -8,9 +8,10 @@ from . import estimate
 from .model_bench import deck_text, environment, run_deck
 from .spicedata import SpiceDataError, main_guard, report
 
-# Seeds at the ends of the offset bench's 100 samples at tt: 98, 37, 19, 81 and
-# 17 read the most negative offsets (-2.95 to -2.28 mV) and 25 the most
-# positive (+3.35 mV). Sample N of the row runs the Nth seed.
+# Seeds at the ends of the offset bench's 100 samples at tt, in its signoff sim
+# on the design of a4f8ec8: 98, 37, 19, 81 and 17 read the most negative
+# offsets (-2.95 to -2.28 mV) and 25 the most positive (+3.35 mV). Sample N of
+# the row runs the Nth seed.
 SEEDS = (17, 19, 25, 37, 81, 98)
 
 SOURCE = "benches/estimate.sp"
