@@ -25,26 +25,28 @@ xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * sink reference
 * The sinks take their gate from this local diode and never from vdb. Their gate charge
 * would otherwise kick vdb at every enable.
-* 85 kohm sets about 10 uA. The follower stays in weak inversion, and its hold cap charges
-* twice as fast as at 5 uA, which took 50 ns off the slowest reading at slow_hot (scratch
-* runs of the extracted function deck, 196 to 146 ns).
+* Fed from vdd, not the switched supply: the eleven sink gates hold about 4 pF, which through
+* this resistor took over 200 ns to charge at each enable. The diode and sink gates stay
+* charged in normal mode, at about 0.03 mW.
+* About 68 kohm sets 15.6 uA a sink at tt (operating point). The follower stays in weak
+* inversion, with Id/gm of 54 mV.
 * Drawn as four equal segments in series, folded to fit the leaf.
-xrsink1 supply sink_a vss sky130_fd_pr__res_high_po w=0.5 l=32.5
-xrsink2 sink_a sink_b vss sky130_fd_pr__res_high_po w=0.5 l=32.5
-xrsink3 sink_b sink_c vss sky130_fd_pr__res_high_po w=0.5 l=32.5
-xrsink4 sink_c sinkbias vss sky130_fd_pr__res_high_po w=0.5 l=32.5
-* same size as the sinks
-xmsinkdiode sinkbias sinkbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink1 vdd sink_a vss sky130_fd_pr__res_high_po w=0.5 l=24.5
+xrsink2 sink_a sink_b vss sky130_fd_pr__res_high_po w=0.5 l=24.5
+xrsink3 sink_b sink_c vss sky130_fd_pr__res_high_po w=0.5 l=24.5
+xrsink4 sink_c sinkbias vss sky130_fd_pr__res_high_po w=0.5 l=24.5
+* same size as each sink
+xmsinkdiode sinkbias sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * detector follower
-* wide and short for weak inversion with little gate load on the preamp, 10 um2 for offset
-* Two halves of w=10, placed common-centroid with the replica's halves.
+* wide and short for weak inversion with little gate load on the preamp, 20 um2 in all
+* Two halves of w=10, at the centre of one row with the replica's halves on either side.
 xmfollow1 vdd pout sense vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfollow2 vdd pout sense vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* long and in strong inversion, so its mismatch reaches the reading divided down
-* Two halves of w=1, placed common-centroid with the replica's halves.
-xmsink1 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsink2 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One sink under each half, 48 um2 each, long for current matching: a sink's relative current
+* error reaches the reading times the follower's Id/gm, so its area is six times that of w=1 l=8.
+xmsink1 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink2 sense sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * hold cap, 0.47 pF, a 140 ohm RF ground at the follower source
 xhold sense vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * 5 kohm into the 1 pF pin load keeps the 2.45 GHz ripple under 1% of a reading
@@ -57,15 +59,34 @@ xrout sense det vss sky130_fd_pr__res_high_po w=1 l=15
 * reading A at slow_hot outside 1% until 236 ns with vdb on its ladder tap. At 10 kohm both
 * readings were 1 to 3% lower over the CI corners; since vdb became the mirror's diode it
 * hardly drifts, and the filter was kept at 10 kohm.
-* Drawn as two equal segments folded beside the follower row, which keeps pout's wiring short.
+* Drawn as two equal segments folded beside the preamp, which keeps pout's wiring short.
 xrfilter1 pout filter_mid vss sky130_fd_pr__res_high_po w=1 l=15
 xrfilter2 filter_mid filtered vss sky130_fd_pr__res_high_po w=1 l=15
 xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* copies of the follower side, device for device
+* Four times the follower in area and in current, at the follower's current density, so its
+* gate-source voltage matches the follower's and its threshold mismatch is half the follower's.
+* The two sides' threshold mismatch adds as the root of the sum of squares, so this takes that
+* term to 0.79 of what equal sides give. The replica draws no tone, so its size costs only
+* current (125 uA at tt in test mode) and the filter's gate load.
+* Eight halves of w=10, four on each side of the follower's halves.
 xmreplica1 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmreplica2 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsinkref1 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsinkref2 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmreplica3 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica4 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica5 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica6 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica7 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmreplica8 vdd filtered senseref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one sink under each half, as on the follower side
+xmsinkref1 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref2 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref3 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref4 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref5 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref6 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref7 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsinkref8 senseref sinkbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The replica's hold cap only smooths the filter's residue, so it stays at the follower's size.
 xholdref senseref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xroutref senseref detref vss sky130_fd_pr__res_high_po w=1 l=15
 

@@ -2,19 +2,25 @@
 * ports: tone a t n m din vdd vss, every series cap in 4 um x 4 um units of 34 fF
 .subckt injector_caps tone a t n m din vdd vss
 
-* C_A, tone to path A node, 4 units for about -30 dBm at rfin
+* C_A, tone to path A node, 2 units for about -30 dBm at rfin from the -4 dBm tone
 xa1 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xa2 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xa3 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xa4 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* C_T, path T node to din, 6 units
+* C_T, path T node to din, 12 units, so din takes more of rfout in reading A and the readings
+* stand further above the detector's offset; K is unchanged, since din's load grows alike in
+* both readings
 xt1 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt2 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt3 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt4 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt5 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt6 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt7 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt8 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt9 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt10 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt11 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xt12 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * C_B1, tone to divider node, 12 units, large beside the C_B2 branch that also loads n
 xb1 tone n sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -12,8 +12,8 @@ TONE_HZ = 2.45e9
 NORTON_OHMS = 25.0
 
 # unit counts of injector_caps
-UNITS_A = 4
-UNITS_T = 6
+UNITS_A = 2
+UNITS_T = 12
 UNITS_B1 = 12
 UNITS_B2 = 6
 

@@ -590,8 +590,8 @@ proc centroid_plan {cols rows groups} {
 }
 
 proc injector_caps {} {
-    set units_a 4
-    set units_t 6
+    set units_a 2
+    set units_t 12
     set units_b1 12
     set units_b2 6
     set fingers_n 16
