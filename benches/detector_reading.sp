@@ -1,5 +1,5 @@
 * detector_reading: envelope_detector alone, no tone and then a centre-level tone at din
-.param tone_amplitude=37.5m
+.param tone_amplitude=56.5m
 .param tone_start=600n
 
 xdut din vdb det detref en en_b vdd 0 envelope_detector
@@ -18,7 +18,7 @@ xc_vdb vdb 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 vtone tone_source 0 dc 0 sin(0 {tone_amplitude} 2.45g {tone_start})
 rtone tone_source tone 50
 cseries tone din 245f
-cshunt din 0 210f
+cshunt din 0 420f
 
 * pin loads
 cdet det 0 1p
