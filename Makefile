@@ -21,7 +21,8 @@ LIBERTY_slow := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 LIBERTY_fast := $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # crossings, run outside CI
-CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_hot slow_hot_high slow_cold_low fast_cold_low tt_low tt_high \
+  tt_1v62_cold tt_1v62_hot tt_1v98_cold tt_1v98_hot ss_1v98_cold ss_1v98_hot ff_1v62_cold ff_1v98_hot
 CROSSING_BENCHES := sparams noise stability function estimate
 
 # estimate at the seeds of frontend/seeds.py, run outside CI

@@ -1,6 +1,6 @@
 * detector_law: reading B at two tone levels 3 dB apart around the centre level
 .include benches/top.inc
-.param tone_dbm=-11.5
+.param tone_dbm=-5.5
 .param tone_start=370n
 
 * At the default reltol of 1e-3, reading A moved by 4% between 20 and 10 ps
@@ -58,7 +58,7 @@ let idd = -i(vsupply)
 wrdata law_low.txt v(test) v(tone) v(det) v(detref) v(xdut.xdetector.supply) v(xdut.xdetector.pout) v(xdut.xdetector.sense) v(xdut.din) v(xdut.vdb) idd load_ohms
 
 * high level
-alterparam tone_dbm=-8.5
+alterparam tone_dbm=-2.5
 reset
 tran 50p 720n 0 20p
 linearize

@@ -1,8 +1,8 @@
 * gain estimate from the two detector readings against S21
 .include benches/top.inc
-.param tone_amplitude=0.2
-.param low_amplitude=0.0632
-.param hold=350n
+.param tone_amplitude=0.4
+.param low_amplitude=0.1265
+.param hold=300n
 
 * At the default reltol of 1e-3, reading A moved by 4% between 20 and 10 ps
 * steps, so reltol is tightened. KLU is faster here than the default solver.
@@ -34,7 +34,7 @@ rport2 port2_source port2 50
 cport2 port2 rfout 100p
 cpad_rfout rfout 0 150f
 
-* test tone from 50 ohm, -10 dBm available at full level and 10 dB less at
+* test tone from 50 ohm, -4 dBm available at full level and 10 dB less at
 * the low level, the carrier scaled by a stepped envelope
 vcarrier carrier 0 sin(0 1 2.45g)
 vlevel level 0 pwl(0 0 {20n+hold} 0 {20n+hold+1n} {tone_amplitude}
@@ -80,7 +80,7 @@ alter etest gain=0
 * readings, saving only what they use, because save adds to the AC runs' list
 delete all
 save v(test) v(en) v(level) v(det) v(detref)
-tran 50p 1.77u 0 20p
+tran 50p 1.52u 0 20p
 linearize v(test) v(en) v(level) v(det) v(detref)
 wrdata estimate_tran.txt v(test) v(en) v(level) v(det) v(detref)
 .endc

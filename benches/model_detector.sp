@@ -1,6 +1,7 @@
 * model_detector: envelope detector fed through the reference path, reading B at two tone levels
 .include benches/top.inc
-.param tone_dbm=-11.5
+.param tone_dbm=-5.5
+.options klu
 
 * VDB from ztc_bias, the core's OTA held off as in reading B
 vsupply vdd 0 {vdd}
@@ -46,7 +47,7 @@ tran 5p 200n 0 2p
 linearize
 wrdata detector_low.txt v(tone) v(din) v(det) v(detref)
 
-alterparam tone_dbm=-8.5
+alterparam tone_dbm=-2.5
 reset
 tran 5p 200n 0 2p
 linearize

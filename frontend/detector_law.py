@@ -11,6 +11,7 @@ from frontend.spicedata import SpiceDataError, column, main_guard, read_table, r
 
 TONE_HZ = 2.45e9
 DETECTOR = "xdut.xdetector"
+HOLD_S = 350e-9
 
 
 def level_reading(table, path):
@@ -22,8 +23,9 @@ def level_reading(table, path):
     tone_start = _rising(time, np.abs(tone), TONE_DETECT_V, test_rise)
     stop = time[-1]
 
-    value = settled(time, reading, tone_start, stop, f"reading of {path}")
-    offset = settled(time, reading, test_rise, tone_start, f"offset of {path}", band=TOLERANCE * abs(value))
+    value = settled(time, reading, tone_start, stop, f"reading of {path}", hold=HOLD_S)
+    offset = settled(time, reading, test_rise, tone_start, f"offset of {path}", band=TOLERANCE * abs(value),
+                     hold=HOLD_S)
     quiet = {name: window_mean(time, column(table, name, path), tone_start - WINDOW_S, tone_start)
              for name in table if name != "time"}
     quiet["idd_off"] = window_mean(time, column(table, "idd", path), test_rise - 18e-9, test_rise - 2e-9)

@@ -13,24 +13,21 @@ PORT_OHMS = 50.0
 THRESHOLD_V = 0.9
 TONE_DETECT_V = 0.01
 WINDOW_S = 50e-9
-HOLD_S = 350e-9
+HOLD_S = 300e-9
 TOLERANCE = 0.01
-FULL_AMPLITUDE_V = 0.2
-LOW_AMPLITUDE_V = 0.0632
+FULL_AMPLITUDE_V = 0.4
+LOW_AMPLITUDE_V = 0.1265
 RIPPLE_SPAN_S = 10 / TONE_HZ
 
 # Design constants at tt, from the benches that CI runs there
 # LAW_EXPONENT is law_exponent of the detector_law bench at tt, the secant between
-# reading B at -11.5 and -8.5 dBm (centre reading 5.8 mV). OFFSET_DB is the mean k_db
-# of this bench's 8 mismatch seeds at tt, k_db being S21 minus
-# (20 / LAW_EXPONENT) log10(V_A / V_B). It holds the unit counts, C_N, the 25 ohm port,
-# the tone frequency and the tap's loading of RFOUT. Both come from
-# signoff sim signoff/lna.toml detector_law estimate --corner tt --samples 8,
-# the same runs as signoff run makes at tt, made on the merge of the sized test
-# paths, the 1e-4 reading tolerance and the merged extracted fingers (569a8e5);
-# the 8 seeds give k_db of 10.83 to 11.97 dB.
-LAW_EXPONENT = 1.939
-OFFSET_DB = 11.41
+# reading B at -5.5 and -2.5 dBm. OFFSET_DB is the mean k_db of this bench's 8
+# mismatch seeds at tt, k_db being S21 minus (20 / LAW_EXPONENT) log10 of the ratio
+# of the two readings, each less the no-tone reading, so that the seeds' offsets
+# do not enter it. It holds the unit counts, C_N, the 25 ohm port, the tone
+# frequency and the tap's loading of RFOUT.
+LAW_EXPONENT = 1.955
+OFFSET_DB = 11.57
 
 # C_N's oxide thickness spread, which the kit's corners hold fixed
 OXIDE_DB = 0.31
@@ -220,7 +217,7 @@ def figures(folder):
     yield "s21_db", gain
     estimate = estimate_db(va, vb)
     yield "estimate_db", estimate
-    yield "k_db", gain - estimate_db(va, vb, offset_db=0.0)
+    yield "k_db", gain - estimate_db(va - offset, vb - offset, offset_db=0.0)
     yield "error_db", abs(estimate - gain) + OXIDE_DB
 
     # S21 with the paths of reading A on

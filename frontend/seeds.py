@@ -8,11 +8,11 @@ from . import estimate
 from .model_bench import deck_text, environment, run_deck
 from .spicedata import SpiceDataError, main_guard, report
 
-# Seeds at the ends of the offset bench's 100 samples at tt, in its signoff sim
-# on the design of a4f8ec8: 98, 37, 19, 81 and 17 read the most negative
-# offsets (-2.95 to -2.28 mV) and 25 the most positive (+3.35 mV). Sample N of
-# the row runs the Nth seed.
-SEEDS = (17, 19, 25, 37, 81, 98)
+# Seeds 17, 19, 25, 37, 81 and 98 are the ends of the offset bench's 100 samples
+# at tt on the design of a4f8ec8, whose estimate missed at them. The rest are the
+# ends of the same run on the present design: OFFSET_SEEDS_NOTE. Sample N of the row
+# runs the Nth seed.
+SEEDS = (17, 19, 25, 37, 81, 98, 13, 44, 71, 83, 90)
 
 SOURCE = "benches/estimate.sp"
 FIGURES = ("error_db", "offset_mv", "va_mv", "vb_mv", "estimate_db", "s21_db")

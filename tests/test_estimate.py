@@ -14,6 +14,8 @@ READING_STEP = 20e-12
 
 
 HOLD = 350e-9
+FULL = estimate.FULL_AMPLITUDE_V
+LOW = estimate.LOW_AMPLITUDE_V
 
 
 def write_ports(folder, gain_db, test_gain_db=None):
@@ -43,7 +45,7 @@ def tran_table(offset, va, vb, va_low=None, vb_low=None, test_rise=20e-9, hold=H
     time = np.arange(0, stop + STEP / 2, STEP)
     test = np.where(time > test_rise, 1.8, 0.0)
     enable = np.where(time > enable_fall, 0.0, 1.8)
-    level = np.select([time <= tone_start, time <= low_start, time <= full_again], [0.0, 0.2, 0.0632], 0.2)
+    level = np.select([time <= tone_start, time <= low_start, time <= full_again], [0.0, FULL, LOW], FULL)
     reading = np.select([time <= test_rise, time <= tone_start, time <= low_start, time <= enable_fall,
                          time <= full_again], [0.0, offset, va, va_low, vb_low], vb)
     tau_b = tau if tau_b is None else tau_b
@@ -140,7 +142,7 @@ def test_edges_through_the_envelope_ramps():
     # the envelope crosses 10 mV a sample before it crosses the middle level
     table = tran_table(0.0, 12e-3, 9e-3)
     time, level = table["time"], table["v(level)"]
-    for edge, start, end in ((370e-9, 0.0, 0.2), (720e-9, 0.2, 0.0632), (1420e-9, 0.0632, 0.2)):
+    for edge, start, end in ((370e-9, 0.0, FULL), (720e-9, FULL, LOW), (1420e-9, LOW, FULL)):
         ramp = (time > edge) & (time < edge + 1e-9)
         level[ramp] = start + (end - start) * (time[ramp] - edge) / 1e-9
     _, _, found = estimate.edges(table)

@@ -14,7 +14,7 @@ FREQUENCY = (2.40e9, 2.45e9, 2.50e9)
 def lumped_runs(s21=6.0 * np.exp(-1.9j), switch_a_ohms=0.0, switch_t=1.0, switch_b=1.0, shunt_pf=paths.SHUNT_PF,
                 din_a_pf=0.9, din_b_pf=0.9, tone_a=0.8 - 0.2j, tone_b=0.78 - 0.25j):
     """Node phasors of a lumped model of the three paths at 2.45 GHz."""
-    c_a, c_t, c_b1, c_b2 = (count * CELL for count in (4, 6, 12, 6))
+    c_a, c_t, c_b1, c_b2 = (count * CELL for count in (paths.UNITS_A, paths.UNITS_T, paths.UNITS_B1, paths.UNITS_B2))
 
     current = tone_a / (switch_a_ohms + 1 / (1j * OMEGA * c_a))
     rfout = s21 * paths.NORTON_OHMS * current
@@ -40,13 +40,13 @@ def test_ideal_paths_read_zero():
 
 def test_series_switch_on_path_a():
     figures = path_figures(lumped_runs(switch_a_ohms=80.0))
-    reactance = 1 / (OMEGA * 4 * CELL)
+    reactance = 1 / (OMEGA * paths.UNITS_A * CELL)
     assert figures["path_a_db"] == pytest.approx(-10 * np.log10(1 + (80.0 / reactance) ** 2), abs=1e-9)
 
 
 def test_divider_shunt_off_its_tt_value():
     figures = path_figures(lumped_runs(shunt_pf=paths.SHUNT_PF * 1.05))
-    c_b1, c_b2 = 12 * CELL, 6 * CELL
+    c_b1, c_b2 = paths.UNITS_B1 * CELL, paths.UNITS_B2 * CELL
     branch = c_b2 * (1 - c_b2 / 0.9e-12)
     ideal = c_b1 + paths.SHUNT_PF * 1e-12 + branch
     moved = c_b1 + 1.05 * paths.SHUNT_PF * 1e-12 + branch
@@ -149,7 +149,7 @@ def test_corner_spread_takes_either_order(tmp_path):
     write_corners(tmp_path, {"tt": lumped_runs(switch_a_ohms=20.0), "slow_hot": lumped_runs(switch_a_ohms=0.0),
                              "slow_cold": lumped_runs(switch_a_ohms=10.0), "fast_cold": lumped_runs(switch_a_ohms=60.0)})
     _, moves, spreads = paths.corner_table(tmp_path)
-    reactance = 1 / (OMEGA * 4 * CELL)
+    reactance = 1 / (OMEGA * paths.UNITS_A * CELL)
     loss = lambda ohms: -10 * np.log10(1 + (ohms / reactance) ** 2)
     assert spreads["path_a_db"] == pytest.approx(loss(0.0) - loss(60.0), abs=1e-6)
     assert moves["slow_hot"]["path_a_db"] > 0 > moves["fast_cold"]["path_a_db"]
