@@ -34,8 +34,8 @@ def write_record(path, record=RECORD):
 
 
 def test_table_from_known_figures(tmp_path):
-    errors_tt = [0.9, 1.2, 0.8, 1.7, 1.1, 2.1]
-    errors_hot = [0.6, 0.7, 0.5, 0.9, 0.8, 1.0]
+    errors_tt = [0.9, 1.2, 0.8, 1.7, 1.1, 2.1, 0.5, 0.6, 0.7, 0.4, 0.3]
+    errors_hot = [0.6, 0.7, 0.5, 0.9, 0.8, 1.0, 0.2, 0.3, 0.4, 0.2, 0.3]
     runs = [f"tt={write_corner(tmp_path / 'tt', 'tt', errors_tt)}",
             f"slow_hot={write_corner(tmp_path / 'hot', 'slow_hot', errors_hot)}"]
     output = tmp_path / "seeds.rst"
@@ -76,7 +76,7 @@ def test_worst_of_nothing_fails():
 
 def no_estimate(tmp_path, corner="slow_hot"):
     """A corner whose sample 6 gave readings and S21 but no estimate."""
-    run = write_corner(tmp_path / corner, corner, [1.2, 2.4, 0.8, 2.6, 1.7, 0.0])
+    run = write_corner(tmp_path / corner, corner, [1.2, 2.4, 0.8, 2.6, 1.7, 0.0, 0.5, 0.6, 0.7, 0.4, 0.3])
     log = run / "spec" / "seeds" / f"{corner}_sample_6" / "command.log"
     log.write_text(f"seed = {SEEDS[5]}\noffset_mv = -2.81\nva_mv = -0.183\nvb_mv = -0.0871\ns21_db = 11.8\n"
                    "error: readings must be positive: A -0.1827 mV, B -0.08707 mV\n")

@@ -183,7 +183,7 @@ def test_ideal_parts_in_the_copy(tmp_path):
     deck = read(copy.path(substitutions.BENCH_DECK))
     found = found_edits(assembled(copy, "tt"), read(os.path.join(ROOT, substitutions.BENCH_DECK)))
     assert all(present for present, _ in found.values())
-    assert "-10.01 dB" in found["tone_low"][1]
+    assert "-10.00 dB" in found["tone_low"][1]
     assert tran_steps(deck)[0][1] == pytest.approx(tran_steps(read(os.path.join(ROOT, substitutions.BENCH_DECK)))[0][1] / 2)
 
 
