@@ -8,7 +8,7 @@ reuses the same drain current. Both devices are biased between their
 zero-temperature-coefficient points for drain current and for
 transconductance, so the gain and the supply current hold from -20 to 120 C
 without a trim. A test mode lets a production tester read the gain with a DC
-voltmeter. The IP draws about 8 mW at 1.8 V and needs three off-core coils.
+voltmeter. The IP draws about 10 mW at 1.8 V and needs three off-core coils.
 
 Every figure on this page names the netlist it comes from:
 
@@ -66,7 +66,7 @@ Ports
 Each RF pin is characterised with 150 fF of pad and ESD capacitance, which
 the input coil and the output block absorb. The coils are lumped models with a
 Q of 11.5 at -20 C, 10 at 27 C and 7 at 120 C (input 8.9 nH to VSS,
-interstage 13.3 nH, load 12 nH from VDD).
+interstage 13.5 nH, load 5.24 nH from VDD).
 
 Modes
 -----
@@ -285,7 +285,7 @@ on this design.
      - 83.0
      - 105.3
      - extracted
-   * - Start-up after the supply ramp (ns)
+   * - Start-up after a 100 ns supply ramp (ns)
      - at most 1000
      - 31.8
      - 31.9

@@ -59,7 +59,7 @@ the crossings outside CI are in `doc/crossings.rst`.
 | Slowest reading settling (ns) | at most 200 | 107.5 | 129.5 | 138.3 | 105.3 | extracted leaves | met |
 | Reading A entered from off (ns) | at most 200 | 105.7 | 102.6 | 137.9 | 103.8 | extracted leaves | met |
 | Reading B entered from off (ns) | at most 200 | 70.2 | 109.6 | 83.0 | 105.3 | extracted leaves | met |
-| Start-up (ns) | at most 1000 | 31.8 | 31.9 | 63.2 | 31.8 | extracted leaves | met |
+| Start-up after a 100 ns supply ramp (ns) | at most 1000 | 31.8 | 31.9 | 63.2 | 31.8 | extracted leaves | met |
 | OTA phase margin (deg) | at least 45 | 65.7 | 66.9 | 67.7 | 65.1 | extracted leaves | met |
 | M1 ZTC margin (mV) | at least 0 | 69.4 |  |  |  | extracted leaves | met |
 | M2 ZTC margin (mV) | at least 0 | 24.6 |  |  |  | extracted leaves | met |
