@@ -828,205 +828,182 @@ proc envelope_detector {} {
     set nf8 sky130_fd_pr__nfet_01v8
     set pf8 sky130_fd_pr__pfet_01v8
 
-    # follower and replica halves, A B B A
+    # follower and replica halves, R R R R F F R R R R
+    set names {replica1 replica2 replica3 replica4 follow1 follow2 replica5 replica6 replica7 replica8}
     set halves {}
-    foreach x {-3.9 -1.3 1.3 3.9} name {follow1 replica1 replica2 follow2} {
-        lappend halves [mos $name $nf8 $x 0 10 0.5 1]
+    foreach name $names {
+        lappend halves [mos $name $nf8 [expr {-27 + 6 * [llength $halves]}] 0 10 0.5 1]
     }
-    foreach dev $halves {
+    foreach dev $halves name $names {
         tap $dev 0 -4.3 -0.7
         tap $dev 1 0.7 4.3
         set x [sx $dev 1]
         via2_at [expr {$x - 0.14}] 0.8 [expr {$x + 0.14}] 4.2
-        rect m3 [expr {$x - 0.2}] 0.77 [expr {$x + 0.2}] 8.3
+        rect m3 [expr {$x - 0.2}] 0.77 [expr {$x + 0.2}] 8.0
         set x [sx $dev 0]
         via2_at [expr {$x - 0.14}] -4.2 [expr {$x + 0.14}] -0.8
-    }
-    foreach dev [list [lindex $halves 0] [lindex $halves 3]] {
-        gate $dev 1 0 0
-        set x [sx $dev 0]
-        rect m3 [expr {$x - 0.2}] -7.0 [expr {$x + 0.2}] -0.77
-        stack $x -7.0 3 4
-    }
-    foreach dev [list [lindex $halves 1] [lindex $halves 2]] {
-        gate $dev -1 0 0
-        set x [sx $dev 0]
-        rect m3 [expr {$x - 0.2}] -8.5 [expr {$x + 0.2}] -0.77
-    }
-    pin vdd m3 -16.6 7.7 4.5 8.3
-    rect m2 -14.2 5.14 6.96 5.44
-    rect m2 -1.53 -5.44 8.5 -5.14
-
-    # sense on metal4 and senseref on metal3 under the row
-    rect m4 -10.9 -7.3 20.3 -6.7
-    rect m3 -11.85 -8.5 23.25 -7.9
-
-    # sinks, A B over B A, with the reference diode below
-    set rows {-11.5 -14.7}
-    set sinks {}
-    foreach y $rows names {{sink1 sinkref1} {sinkref2 sink2}} {
-        foreach x {-5.1 5.1} name $names {
-            lappend sinks [mos $name $nf8 $x $y 1 8 1]
+        rect m3 [expr {$x - 0.2}] -13.93 [expr {$x + 0.2}] -0.77
+        if {[string match follow* $name]} {
+            gate $dev 1 0 0
+            stack $x -7.0 3 4
+        } else {
+            gate $dev -1 0 0
+            via2_at [expr {$x - 0.14}] -7.14 [expr {$x + 0.14}] -6.86
         }
     }
-    set diode [mos sinkdiode $nf8 0 -17.9 2 8 1]
+    pin vdd m3 -27.6 7.4 42.02 8.0
+    rect m2 -3.23 5.14 3.23 5.44
+    rect m2 -27.23 -5.44 27.23 -5.14
+
+    # sense on metal4 and senseref on metal2 between the rows
+    rect m4 -4.3 -7.3 2.905 -6.7
+    rect m2 -27.6 -7.25 26.8 -6.75
+
+    # Sinks sit 1.75 um right of their halves, so that each sink's drain
+    # is straight under its half's source.
+    set sinks {}
+    foreach name {sinkref1 sinkref2 sinkref3 sinkref4 sink1 sink2 sinkref5 sinkref6 sinkref7 sinkref8} {
+        lappend sinks [mos $name $nf8 [expr {-25.25 + 6 * [llength $sinks]}] -15 12 4 1]
+    }
+    set diode [mos sinkdiode $nf8 34.75 -15 12 4 1]
+    foreach dev $sinks {
+        tap $dev 0 -14.0 -9.5
+        set x [sx $dev 0]
+        via2_at [expr {$x - 0.14}] -13.9 [expr {$x + 0.14}] -9.6
+    }
+
+    # sink gates on a bus below the row, sources and rings down to the vss rail
     foreach dev [concat $sinks [list $diode]] {
-        lassign [gate $dev 1 0 0] x1 y1 x2 y2
-        rect m2 -12.7 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+        set x [dict get $dev x]
+        gate $dev -1 0 0
+        rect m1 [expr {$x + 2.03}] -21.0 [expr {$x + 2.83}] -9.0
+        foreach side {-1 1} {
+            set ring [expr {$x + $side * [dict get $dev ring_x]}]
+            rect m1 [expr {$ring - 0.115}] -23.4 [expr {$ring + 0.115}] -21.7
+            rect m1 [expr {$ring - 0.16}] -23.4 [expr {$ring + 0.16}] -22.9
+            rect via1 [expr {$ring - 0.13}] -23.28 [expr {$ring + 0.13}] -23.02
+        }
     }
-    rect m2 -12.7 -17.26 -12.3 -7.56
-
-    # sink drains out to their columns, sources to the ring
-    foreach dev $sinks column {-10.6 10.6 -11.6 11.6} {
-        set y [dict get $dev y]
-        set outer [expr {$column < 0 ? 0 : 1}]
-        set inner [expr {1 - $outer}]
-        tap $dev $outer [expr {$y - 0.35}] [expr {$y + 0.35}]
-        set x [sx $dev $outer]
-        rect m2 [expr {min($x, $column)}] [expr {$y - 0.25}] [expr {max($x, $column)}] [expr {$y + 0.25}]
-        set x [sx $dev $inner]
-        set ring [expr {[dict get $dev x] + ($inner ? 1 : -1) * [dict get $dev ring_x]}]
-        rect m1 [expr {min($x, $ring) - 0.115}] [expr {$y - 0.2}] [expr {max($x, $ring) + 0.115}] [expr {$y + 0.2}]
-    }
-    stack -10.6 -11.5 2 4
-    rect m4 -10.8 -22.0 -10.4 -7.0
-    stack 11.6 -14.7 2 4
-    rect m4 11.4 -14.7 11.8 -7.0
-    stack -11.6 -14.7 2 3
-    rect m3 -11.8 -14.7 -11.4 -8.2
-    stack 10.6 -11.5 2 4
-    rect m3 10.4 -11.5 10.8 -8.2
-    rect m4 10.4 -22.0 10.8 -11.5
-    tap $diode 0 -18.25 -17.55
+    rect m2 -27.25 -21.44 39.1 -21.14
+    pin vss m2 -28.2 -23.4 37.7 -22.9
+    tap $diode 0 -20.5 -17.0
     set x [sx $diode 0]
-    rect m2 [expr {$x - 0.13}] -18.3 [expr {$x + 0.13}] -16.5
-    set x [sx $diode 1]
-    rect m1 [expr {$x - 0.115}] -18.1 [expr {[dict get $diode x] + [dict get $diode ring_x] + 0.115}] -17.7
+    rect m2 [expr {$x - 0.13}] -21.3 [expr {$x + 0.13}] -16.95
 
-    # hold caps, top plates on metal4 from above
-    device hold sky130_fd_pr__cap_mim_m3_1 -9 -29 w 15 l 15
-    device holdref sky130_fd_pr__cap_mim_m3_1 9 -29 w 15 l 15
+    # sink reference, four segments with both ends at the bottom
+    set sink_x 40.3
+    set sink_y -7.75
+    set sink_l 24.5
+    resistor rsink $sink_x $sink_y 0.5 $sink_l 4
+    foreach {a b end} {0 1 1 1 2 -1 2 3 1} {
+        lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 $a $end] x1 y
+        lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 $b $end] x2 y
+        rect m1 [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] [expr {$y + 1.0}]
+    }
+    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 0 -1] x y
+    rect via1 [expr {$x - 0.13}] -21.42 [expr {$x + 0.13}] -21.16
+    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 3 -1] x y
+    stack $x $y 1 3
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] 8.0
 
-    # vss rail over the caps, joined to the sink and preamp rings
-    pin vss m2 -18.3 -20.2 15.2 -19.7
-    foreach x {-5 5} {
-        rect m3 [expr {$x - 0.25}] -21.5 [expr {$x + 0.25}] -19.7
-        rect via2 [expr {$x - 0.14}] -20.09 [expr {$x + 0.14}] -19.81
+    # hold caps below the sinks, top plates on metal4 from above
+    device hold sky130_fd_pr__cap_mim_m3_1 -10 -32 w 15 l 15
+    device holdref sky130_fd_pr__cap_mim_m3_1 14 -32 w 15 l 15
+    foreach x {-10 14} {
+        rect m3 [expr {$x - 0.25}] -24.4 [expr {$x + 0.25}] -22.9
+        rect via2 [expr {$x - 0.14}] -23.29 [expr {$x + 0.14}] -23.01
     }
-    foreach x {-9.815 9.815 -4.715 -17.99} top {-10.3 -10.3 -16.7 -5.7} {
-        rect m1 [expr {$x - 0.115}] -20.2 [expr {$x + 0.115}] $top
-        rect m1 [expr {$x - 0.16}] -20.2 [expr {$x + 0.16}] -19.7
-        rect via1 [expr {$x - 0.13}] -20.08 [expr {$x + 0.13}] -19.82
-    }
+    rect m4 -4.3 -25.0 -3.7 -6.7
+    stack 12 -7.0 2 4
+    rect m4 11.7 -25.0 12.3 -7.0
 
     # output resistors
-    resistor rout 20 -18 1 15 1
-    resistor routref 23 -18 1 15 1
-    stack 20 -9.5 1 4
-    rect m4 19.8 -9.5 20.2 -7.0
-    stack 23 -9.5 1 3
-    rect m3 22.8 -9.5 23.2 -8.2
-    pin det m1 19.55 -27.5 20.45 -25.5
-    pin detref m1 22.55 -27.5 23.45 -25.5
+    resistor rout -22 -34 1 15 1
+    resistor routref 2 -34 1 15 1
+    stack -22 -25.5 1 4
+    rect m4 -22.3 -25.8 -17.5 -25.2
+    stack 2 -25.5 1 4
+    rect m4 1.7 -25.8 6.5 -25.2
+    pin det m1 -22.45 -43.55 -21.55 -41.45
+    pin detref m1 1.55 -43.55 2.45 -41.45
 
-    # Replica filter beside the row, in two segments with both ends at the
-    # bottom. Each um of pout wiring loads the preamp at 2.45 GHz, and a
-    # 43 um bus out to a single 60 um bar cost 29% of the reading.
-    set filter_l 15
-    set filter_y [expr {6.5 - 1.8575 + ($filter_l + 5.71) / 2.0}]
-    resistor rfilter 7.5 $filter_y 1 $filter_l 2
-    lassign [res_end 7.5 $filter_y 1 $filter_l 2 0 1] x1 y
-    lassign [res_end 7.5 $filter_y 1 $filter_l 2 1 1] x2 y
-    rect m1 [expr {$x1 - 0.45}] [expr {$y - 1.0}] [expr {$x2 + 0.45}] [expr {$y + 1.0}]
-    rect m2 6.56 5.14 6.96 6.8
-    rect via1 6.63 6.37 6.89 6.63
-    stack 8.24 6.5 1 3
-    rect m3 8.04 -5.4 8.44 6.5
-    via2_at 8.1 -5.43 8.38 -5.15
-    device cfilter sky130_fd_pr__cap_mim_m3_1 14 2 w 5 l 5
-    stack 8.24 2.0 3 4
-    rect m4 8.0 1.7 11.3 2.3
-    rect m3 14.7 -1.7 15.3 -0.5
-    via2_at 14.86 -1.55 15.14 -1.05
-    rect m2 14.8 -20.2 15.2 -1.0
-
-    # preamp, sources on metal2 below the middle and drains above
-    set pre [mos pre $nf8 -20 0 10 0.15 6]
+    # preamp above the followers, drains in the lower half
+    set pre [mos pre $nf8 0 16 10 0.15 6]
     dict set pre pitch 0.48
     dict set pre lift 0.16
     dict set pre ring_x 2.01
-    foreach k {0 2 4 6} { tap $pre $k -4.3 -0.7 }
-    foreach k {1 3 5} { tap $pre $k 0.7 4.3 }
-    rect m2 -22.14 -4.35 -17.86 -0.65
-    rect m2 [expr {[sx $pre 1] - 0.13}] 0.65 [expr {[sx $pre 5] + 0.13}] 4.35
-    foreach side {-1 1} { ring_tap $pre $side -4.3 -0.7 }
+    foreach k {1 3 5} { tap $pre $k 11.7 15.3 }
+    foreach k {0 2 4 6} { tap $pre $k 16.7 20.3 }
+    rect m2 -1.09 11.65 1.09 15.35
+    rect m2 -2.14 16.65 2.14 20.35
+    foreach side {-1 1} { ring_tap $pre $side 16.7 20.3 }
     lassign [gate $pre -1 0 4] x1 y1 x2 y2
-    rect m2 -23.0 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+    rect m2 -2.9 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
     lassign [gate $pre 1 1 5] x1 y1 x2 y2
-    rect m2 -23.0 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
-    pin din m2 -23.0 -5.44 -22.6 5.44
-    rect m2 [sx $pre 5] 2.0 -13.8 3.0
+    rect m2 -2.9 [expr {$y1 - 0.02}] $x1 [expr {$y2 + 0.02}]
+    pin din m2 -2.9 10.56 -2.5 25.3
 
-    # preamp load and pout up to the follower gates
-    resistor rload -14 7.5 2 8 1
-    rect via1 -14.13 2.37 -13.87 2.63
-    rect m2 -14.2 2.0 -13.8 5.44
-    rect via1 -14.13 12.37 -13.87 12.63
-    rect m2 -14.2 12.3 -13.8 19.8
+    # pout down to the follower gates and east to the filter
+    rect m2 -1.09 11.75 5.56 12.35
+    rect m2 2.5 5.14 2.9 12.35
+
+    # Replica filter folded beside the preamp to keep pout short, since each
+    # um of pout wiring loads the preamp at 2.45 GHz.
+    set filter_y 20.5475
+    resistor rfilter 6 $filter_y 1 15 2
+    lassign [res_end 6 $filter_y 1 15 2 0 1] x1 y
+    lassign [res_end 6 $filter_y 1 15 2 1 1] x2 y
+    rect m1 [expr {$x1 - 0.45}] [expr {$y - 1.0}] [expr {$x2 + 0.45}] [expr {$y + 1.0}]
+    rect via1 5.13 11.92 5.39 12.18
+    stack 6.74 12.05 1 4
+    rect m2 6.54 -5.44 6.94 12.05
+    device cfilter sky130_fd_pr__cap_mim_m3_1 13 14 w 5 l 5
+    rect m4 6.44 11.75 10.5 12.35
+
+    # preamp load, pout on metal3 over the din column
+    resistor rload -6.5 18.34 2 8 1
+    via2_at -0.9 13.2 -0.2 13.48
+    rect m3 -6.7 13.04 -0.17 13.64
+    stack -6.5 13.34 1 3
 
     # enable header
-    set head [mos head $pf8 -20 19 20 0.15 1]
-    tap $head 0 9.5 17.5
-    tap $head 1 20.5 28.5
-    foreach side {-1 1} { ring_tap $head $side 9.5 17.5 }
-    rect m2 -20.92 9.45 -19.08 17.55
-    rect m2 -20.92 9.5 -16.2 10.5
-    stack -16.4 10.0 2 3
-    rect m3 -16.6 7.7 -16.2 10.0
+    set head [mos head $pf8 -12 20 20 0.15 1]
+    tap $head 0 10.5 18.5
+    tap $head 1 21.5 29.5
+    foreach side {-1 1} { ring_tap $head $side 10.5 18.5 }
+    rect m2 -12.92 10.45 -11.08 18.55
+    rect m2 -12.92 10.5 -9.95 11.3
+    stack -10.2 10.9 2 3
+    rect m3 -10.4 7.4 -10.0 10.9
     pad_fill $head 1
     set x [sx $head 1]
-    rect m2 [expr {$x - 0.13}] 19.2 [expr {$x + 0.13}] 20.55
-    rect m2 -34.73 19.2 -13.8 19.8
+    rect m2 [expr {$x - 0.13}] 23.04 -6.2 23.64
+    rect via1 -6.63 23.21 -6.37 23.47
     lassign [gate $head -1 0 0] x1 y1 x2 y2
-    pin en_b m2 -31.45 [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
+    pin en_b m2 -21.1 [expr {$y1 - 0.02}] $x2 [expr {$y2 + 0.02}]
 
     # enable charge return into din
-    device comp sky130_fd_pr__cap_mim_m3_1 -27 10 w 2.2 l 2.2
-    stack -31.2 [expr {($y1 + $y2) / 2.0}] 2 4
-    rect m4 -31.5 [expr {$y2 - 0.3}] -27.5 9.9
-    rect m3 -27.2 0.7 -26.8 9.0
-    rect m2 -31.2 0.7 -22.6 1.3
-    stack -27 1.0 2 3
+    device comp sky130_fd_pr__cap_mim_m3_1 -20 25 w 2.2 l 2.2
+    stack -20.8 [expr {($y1 + $y2) / 2.0}] 2 4
+    rect m4 -21.1 [expr {($y1 + $y2) / 2.0}] -20.5 24.4
 
-    # din bias from vdb
-    resistor rbias -31 -30 1 60 1
-    rect via1 -31.13 0.87 -30.87 1.13
-    pin vdb m1 -31.45 -62.0 -30.55 -60.0
+    # din bias from vdb, din on metal3 over the header
+    resistor rbias -33 -6 1 60 1
+    stack -33 25.0 1 3
+    via2_at -2.84 24.86 -2.56 25.14
+    rect m3 -33.25 24.7 -2.5 25.3
+    pin vdb m1 -33.45 -38.05 -32.55 -35.95
 
-    # sink reference, four segments with both ends at the top
-    set sink_x -36
-    set sink_l 32.5
-    set sink_y [expr {19.5 + 1.8575 - ($sink_l + 5.71) / 2.0}]
-    resistor rsink $sink_x $sink_y 0.5 $sink_l 4
-    foreach {k end} {0 -1 1 -1 1 1 2 1 2 -1 3 -1} {
-        lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 $k $end] x y
-        set pad($k,$end) [list $x $y]
-    }
-    foreach {a b end} {0 1 -1 1 2 1 2 3 -1} {
-        lassign $pad($a,$end) x1 y
-        lassign $pad($b,$end) x2 y
-        rect m1 [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] [expr {$y + 1.0}]
-    }
-    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 3 1] x y
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lassign [res_end $sink_x $sink_y 0.5 $sink_l 4 0 1] x y
-    stack $x $y 1 3
-    rect m3 [expr {$x - 0.2}] -7.86 [expr {$x + 0.2}] $y
-    stack $x -7.86 2 3
-    rect m2 $x -8.06 -12.3 -7.66
+    # vss from the preamp and filter cap down a metal4 spine
+    via2_at -1.5 18.36 1.5 18.64
+    rect m3 -24.3 18.25 13.25 18.75
+    rect m3 12.75 16.6 13.25 18.75
+    stack -24 18.5 3 4
+    rect m4 -24.3 -23.15 -23.7 18.5
+    stack -24 -23.15 2 4
 
     # en is a port of the leaf that nothing inside uses
-    pin en m2 -24.0 13.0 -23.4 13.6
+    pin en m2 -18.9 13.0 -18.3 13.6
 }
 
 # Leaves, each written to build/layout/LEAF.gds
