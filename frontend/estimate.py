@@ -25,9 +25,12 @@ RIPPLE_SPAN_S = 10 / TONE_HZ
 # mismatch seeds at tt, k_db being S21 minus (20 / LAW_EXPONENT) log10 of the ratio
 # of the two readings, each less the no-tone reading, so that the seeds' offsets
 # do not enter it. It holds the unit counts, C_N, the 25 ohm port, the tone
-# frequency and the tap's loading of RFOUT.
-LAW_EXPONENT = 1.955
-OFFSET_DB = 11.57
+# frequency and the tap's loading of RFOUT. Both come from
+# signoff sim signoff/lna.toml detector_law estimate --corner tt --samples 8
+# on commit b916f24, the same runs as signoff run makes at tt; the 8 seeds give
+# k_db of 11.56 to 11.62 dB.
+LAW_EXPONENT = 1.956
+OFFSET_DB = 11.58
 
 # C_N's oxide thickness spread, which the kit's corners hold fixed
 OXIDE_DB = 0.31

@@ -10,9 +10,10 @@ from .spicedata import SpiceDataError, main_guard, report
 
 # Seeds 17, 19, 25, 37, 81 and 98 are the ends of the offset bench's 100 samples
 # at tt on the design of a4f8ec8, whose estimate missed at them. The rest are the
-# ends of the same run on the present design: OFFSET_SEEDS_NOTE. Sample N of the row
-# runs the Nth seed.
-SEEDS = (17, 19, 25, 37, 81, 98, 13, 44, 71, 83, 90)
+# ends of the same run on the present design (signoff sim of the offset bench at
+# tt, 100 samples, on commit b916f24): 39, 79 and 53 read -2.59 to -1.84 mV and
+# 61 and 63 read +2.81 and +2.73 mV. Sample N of the row runs the Nth seed.
+SEEDS = (17, 19, 25, 37, 81, 98, 39, 79, 53, 61, 63)
 
 SOURCE = "benches/estimate.sp"
 FIGURES = ("error_db", "offset_mv", "va_mv", "vb_mv", "estimate_db", "s21_db")
