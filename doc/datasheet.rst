@@ -40,7 +40,7 @@ Ports
      - RF into a 50 ohm load
    * - TONE
      - in
-     - -10 dBm available from 50 ohm at 2.45 GHz, AC-coupled
+     - -4 dBm available from 50 ohm at 2.45 GHz, AC-coupled
      - test tone, used only in test mode
    * - TEST
      - in
@@ -148,11 +148,11 @@ of each corner sit at the extreme that hurts its figures most.
      - high
 
 Every figure in this table comes from one run, ``.ci/run`` on a clean clone
-of commit 2d8bfdf, unless it is marked model. The model's rows come from
+of commit 37bdd2f, unless it is marked model. The model's rows come from
 ``make records`` on commit d1e6c84, an earlier design without the output
 L-match, the redrawn pair, the sized test paths and the present bias OTA,
 and were not taken again; the model_agreement rows of the same clean-clone
-run put the model's S21 within 0.084 dB of the transistors' at every corner
+run put the model's S21 within 0.090 dB of the transistors' at every corner
 on this design.
 
 .. list-table::
@@ -168,9 +168,9 @@ on this design.
      - Source
    * - S21 at 2.45 GHz (dB)
      - at least 9
-     - 15.49
-     - 11.80
-     - 16.23
+     - 15.48
+     - 11.75
+     - 16.24
      - 17.29
      - extracted
    * - S21 at 2.45 GHz (dB)
@@ -182,17 +182,17 @@ on this design.
      - model
    * - Worst S11, 2.40 to 2.50 GHz (dB)
      - at most -8
-     - -11.73
-     - -14.75
-     - -12.52
-     - -8.25
+     - -11.72
+     - -14.72
+     - -12.49
+     - -8.23
      - extracted
    * - Worst S22, 2.40 to 2.50 GHz (dB)
      - at most -10
-     - -18.00
-     - -13.08
-     - -14.72
-     - -12.73
+     - -17.56
+     - -12.28
+     - -15.03
+     - -12.81
      - extracted
    * - Least mu, 0.1 to 10 GHz
      - at least 1
@@ -205,7 +205,7 @@ on this design.
      - at most 5.0
      - 2.79
      - 4.40
-     - 2.61
+     - 2.60
      - 1.90
      - extracted
    * - Worst noise figure, 2.40 to 2.50 GHz (dB)
@@ -231,7 +231,7 @@ on this design.
      - model
    * - Gain change, -20 to 120 C (dB)
      - at most 2.5
-     - 2.32
+     - 2.33
      -
      -
      -
@@ -245,91 +245,100 @@ on this design.
      - extracted
    * - Power, test mode off (mW)
      - at most 11.5
-     - 9.98
+     - 10.01
      -
      -
      -
      - extracted
    * - Gain estimate error, worst of 8 seeds (dB)
      - at most 1.5
-     - 0.89
-     - 0.99
-     - 1.00
-     - 0.83
+     - 0.85
+     - 1.06
+     - 0.85
+     - 0.68
+     - extracted
+   * - Detector offset, 100 seeds at tt (mV)
+     - -5 to +5
+     - -2.59 to +2.81
+     -
+     -
+     -
      - extracted
    * - Transient gain (dB)
      - at least 9
-     - 15.25
-     - 11.56
+     - 15.23
+     - 11.50
      - 15.96
      - 17.02
      - extracted
    * - Slowest reading settling (ns)
      - at most 200
-     - 107.5
-     - 129.5
-     - 138.3
-     - 105.3
+     - 106.9
+     - 143.8
+     - 118.3
+     - 98.7
      - extracted
    * - Reading A entered from off (ns)
      - at most 200
-     - 105.7
-     - 102.6
-     - 137.9
-     - 103.8
+     - 104.7
+     - 142.6
+     - 103.0
+     - 98.0
      - extracted
    * - Reading B entered from off (ns)
      - at most 200
-     - 70.2
-     - 109.6
-     - 83.0
-     - 105.3
+     - 100.4
+     - 134.3
+     - 106.4
+     - 98.7
      - extracted
    * - Start-up after a 100 ns supply ramp (ns)
      - at most 1000
-     - 31.8
      - 31.9
-     - 63.2
+     - 32.1
+     - 63.3
      - 31.8
      - extracted
    * - Detector reading at the centre level (mV)
      - at least 20 (plan)
-     - 5.8
-     - 2.8
-     - 6.6
-     - 12.4
+     - 8.8
+     - 4.3
+     - 10.2
+     - 18.9
      - extracted
-   * - Detector law exponent
+   * - Detector law exponent, -5.5 to -2.5 dBm
      -
-     - 1.937
-     - 1.973
-     - 1.912
-     - 1.874
-     - model
+     - 1.956
+     - 1.986
+     - 1.932
+     - 1.873
+     - extracted
 
-The gain estimate meets the specification at every corner, 0.99 dB worst at
-slow_hot and 1.00 dB at slow_cold with the oxide's 0.31 dB included. The
-detector reading still misses the plan's 20 mV at every corner (2.8 mV at
-slow_hot against up to 1.3 mV of offset over the 8 seeds), and the crossings
-were not run on this design. Each is listed in ``signoff/pending``.
+The gain estimate meets the specification at every corner, 1.06 dB worst at
+slow_hot with the oxide's 0.31 dB included. At the 11 seeds of ``make seeds`` (``doc/seeds.rst``, commit 37bdd2f),
+chosen for their wide detector offsets, 43 of the 44 cases are met, and
+seed 39 misses at slow_hot with 1.64 dB (offset -2.43 mV there). The detector reading
+still misses the plan's 20 mV at every corner (4.3 mV at slow_hot), and
+the estimate misses at one of the 18 crossings of ``make crossings`` (ff_hot,
+1.71 dB). Each open item is listed in ``signoff/pending``.
 
 Curves
 ------
 
 .. image:: sparameters.png
 
-S-parameters in normal mode at the four corners (extracted, the clean-clone run of commit 2d8bfdf). The
+S-parameters in normal mode at the four corners (extracted, the clean-clone run of commit 37bdd2f). The
 grey band is 2.40 to 2.50 GHz.
 
 .. image:: noise_figure.png
 
 Noise figure from .noise over the band, source at 290 K (extracted,
-the clean-clone run of commit 2d8bfdf).
+the clean-clone run of commit 37bdd2f).
 
 .. image:: gain_temperature.png
 
 S21 and supply current over temperature at typical process and supply
-(extracted, the clean-clone run of commit 2d8bfdf).
+(extracted, the clean-clone run of commit 37bdd2f).
 
 .. image:: model_temperature.png
 
@@ -340,7 +349,7 @@ and the estimate's error over offset and oxide spread.
 
 .. image:: readings.png
 
-The detector reading through the modes at tt (extracted, the clean-clone run of commit 2d8bfdf): normal
+The detector reading through the modes at tt (extracted, the clean-clone run of commit 37bdd2f): normal
 mode, then reading A, reading B and A again, off, and readings entered from
 off.
 
@@ -352,17 +361,17 @@ Tester procedure
 ----------------
 
 The tester holds VREF at 1.20 V, terminates RFIN and RFOUT in 50 ohm and
-applies a 2.45 GHz tone of -10 dBm available from 50 ohm on TONE.
+applies a 2.45 GHz tone of -4 dBm available from 50 ohm on TONE.
 
 1. Raise TEST with EN high (reading A). Wait 200 ns and read
    V_A = V(DET) - V(DETREF).
 2. Drop EN (reading B). Wait 200 ns and read V_B.
-3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 11.41 dB and p = 1.939.
+3. Compute S21 = K + (20/p) log10(V_A/V_B) with K = 11.58 dB and p = 1.956.
 
-Each reading settles to 1% of its final value within 139 ns of the edge that
-starts it at every CI corner (extracted, the clean-clone run of commit 2d8bfdf), and within
-157.8 ns at every crossing of the specification's ranges (``make
-crossings`` on commit 77d5140), so 200 ns is a safe wait. A reading may also
+Each reading settles to 1% of its final value within 143.8 ns of the edge
+that starts it at every CI corner (extracted, the clean-clone run of commit
+37bdd2f), and within 153.3 ns at every crossing of the specification's
+ranges (``make crossings`` on commit 37bdd2f), so 200 ns is a safe wait. A reading may also
 be entered from off, since the reference ladder and the detector's bias stay
 on.
 
@@ -371,9 +380,12 @@ corner. p is the detector's law exponent between two tone levels 3 dB apart
 around the centre level, and K holds the capacitor unit counts, C_N, the
 25 ohm that RFIN sees, the tone frequency and the tap's loading of RFOUT. The
 detector's conversion gain cancels in the ratio, while its offset and the
-departure from square law do not. Both readings must be positive. A die whose
-reading A is under about 1 mV (the detector's offset, worst of 8 seeds) can't
-be estimated and should be retested or binned.
+departure from square law do not. The no-tone offset, which both readings
+carry, spreads -2.59 to +2.81 mV over 100 mismatch seeds at tt (1.03 mV
+standard deviation, the offset bench in the same clean-clone run), while the
+smallest reading of the 8 seeds at the CI corners is 2.56 mV (reading A at
+slow_hot). Both readings must be positive, and a die whose readings are not
+can't be estimated and should be retested or binned.
 
 The tester's error budget adds 0.31 dB for a 3.6% spread of C_N's gate
 oxide, which the kit's corners do not vary. That is the shift of an all-oxide

@@ -529,8 +529,8 @@ Leaf           Size or area      Wiring (fF)  Row of its own configuration
 =============  ================  ===========  ===================================
 rf_pair        2245.2 um2        409.0        gm1 at its bias, at least 30 mS
 bias_ota       29.80 x 38.71 um  120.9        offset from the tap, at most 5 mV
-injector_caps  8747 um2          610.4        divider figure, 9.156 to 11.777 mS
-envelope_det.  5835 um2                       centre reading, at least 5 mV
+injector_caps  9798 um2          682.6        divider figure, 9.156 to 11.777 mS
+envelope_det.  5815 um2          277.2        centre reading, at least 5 mV
 =============  ================  ===========  ===================================
 
 (``signoff run signoff/LEAF.toml``.) M2's
@@ -852,16 +852,22 @@ Junction area of the extracted leaves
   to 2.9%.
 
 envelope_detector
-  The follower and replica are each drawn as two halves of w=10 in one row,
-  A B B A, and their sinks as halves in a 2 by 2 block, A B over B A, with
-  the reference diode below. The 260 um sink resistor is four equal 65 um
-  segments and the replica's filter resistor two segments (now 15 um each), folded
-  beside the follower row to keep the preamp output short. The kit's
+  The follower's two halves and the replica's eight, all w=10, sit in one
+  row, R R R R F F R R R R, with each half's w=12, l=4 sink straight under
+  it and the sink diode at the end of the sink row. The 98 um sink resistor
+  is four 24.5 um segments folded beside the diode. The preamp sits above
+  the follower halves, so pout runs straight down to their gates, with the
+  replica's filter resistor (two 15 um segments) and its cap beside it. The
+  leaf reads 9.39 mV at tt, 6.15 mV at slow_hot and 15.56 mV at fast_cold
+  at the centre level (``detector_reading`` bench, in the leaf's
+  ``signoff run`` on commit 6d69c0e), and senseref carries 91 fF of wiring
+  against 41 fF on sense, both small beside the 0.47 pF holds. The kit's
   res_high_po generator draws only its fixed widths (0.35 to 5.73 um), so the
   0.5, 1 and 2 um resistors are drawn by opening the generator's width
   limits. Both DRC decks and the extraction accept them, but the model is
-  characterised at the fixed widths, which is a risk we carry. The drawn leaf
-  reads 9.90 mV at tt against 13.59 mV on the schematic, and 7.00 against
+  characterised at the fixed widths, which is a risk we carry. The first
+  drawing of the leaf (one A B B A row, its sinks in a 2 by 2 block) read
+  9.90 mV at tt against 13.59 mV on the schematic, and 7.00 against
   9.84 mV at slow_hot (``detector_reading`` bench of
   ``signoff/envelope_detector.toml``). Adding the leaf's extracted capacitance
   to the schematic gave the same loss, so it is almost all the 16.7 fF on the
@@ -869,7 +875,7 @@ envelope_detector
   filter resistor cut the follower gate bus from 43 to 21 um. The function
   bench at slow_cold then settles in 188.9 ns (165.5 ns on the schematic),
   which leaves 11 ns of margin. The leaf's row asks for at least 5 mV at the
-  centre level, which the estimate's budget allows with 1 mV of offset. A via
+  centre level. A via
   stack procedure that drew a zero-area metal1 pad left both output resistors
   open at first (LVS found 17 nets against 14), and a metal2 run 0.26 um from
   the preamp's wide source plate broke met2.3b.
@@ -956,38 +962,41 @@ Crossings outside CI
 --------------------
 
 ``make crossings`` runs sparams, noise, stability, function and estimate (8
-seeds) at the ten crossings of ``crossings/crossings.toml`` through signoff's
+seeds) at the 18 crossings of ``crossings/crossings.toml`` through signoff's
 own corner set-up, on the four extracted leaves, and writes
-``doc/crossings.rst``. ``CROSSING_BENCHES`` narrows the benches, and the
-generated file names the command. None of it is in CI.
+``doc/crossings.rst``. Besides the ten crossings of process, passives and
+the ends of supply and temperature, eight cross 1.62 and 1.98 V with -20 and
+120 C at tt, ss and ff where the CI corners do not. ``CROSSING_BENCHES``
+narrows the benches, and the generated file names the command. None of it
+is in CI.
 
-The table in ``doc/crossings.rst`` now comes from ``make crossings
-CROSSING_BENCHES="sparams noise stability"`` on commit 27f7bcb, the output
-L-match with the redrawn pair and VG1 at 0.953 V. Every row is met at every
-crossing. The tightest are S21 of 11.31 dB at ff_hot and 11.48 dB at fs_hot,
-S11 of -9.41 dB at fast_cold_low, and noise figure 4.38 dB at fs_hot and
-4.30 dB at slow_hot_high, which miss the 4.0 dB stretch aim that CI judges
-at tt only. Function and estimate were not run at the crossings on this
-design. The bullets below are from the run on commit 77d5140, the resistive
-output with the 5 um pair.
+The table in ``doc/crossings.rst`` comes from the design of commit 37bdd2f.
+sf_cold and sf_hot ran through make's crossing rule, and the other 16 through
+the same ``signoff sim crossings/crossings.toml`` command line, a few at a
+time, after which the generator ran on all 18 folders with ``make crossings``
+as its named command.
 
-* S21, S11, S22, mu, noise figure, stability, start-up and every reading's
-  settling are met at every crossing. The tightest are S21 of 10.88 dB and
-  noise figure 4.70 dB at fs_hot (fs, 120 C, 1.62 V, passives low), and the
-  slowest reading settles in 157.8 ns at slow_hot_high, the one case above
-  the plan's 150 ns aim.
-* The gain estimate misses at the four hot crossings, where reading A is
-  0.06 to 4.7 mV over the seeds and the detector's offset of -1.28 to
-  +1.23 mV acts on it: 3.05 dB at sf_hot, 13.17 dB at fs_hot (one seed's
-  reading A is 0.06 mV), 3.87 dB at ff_hot and 2.85 dB at slow_hot_high. These are
-  listed in ``signoff/pending``.
-* The first scratch-deck crossings (copies of the benches with the corner
-  header replaced, before ``make crossings`` existed) gave VG1 8.6 mV above
-  its tap at tt and 8.8 mV at ff, 120 C and 1.98 V, against the 5 mV budget.
-  The five-transistor OTA's diode-side drain moves about 0.8 V between cold
-  at low supply and hot at high supply, and 35 dB of loop gain leaves about
-  12 mV of spread. No crossing of the plan held that case, and the OTA was
-  mended for it later (VG1 at hot and high supply, below).
+* Every limit is met at every crossing but the gain estimate at ff_hot (ff,
+  120 C, 1.62 V, passives low), 1.71 dB over the 8 seeds. Its readings A are
+  1.8 to 4.4 mV against -1.56 to +1.10 mV of offset, and its offset-free
+  k_db is 12.20 to 12.25 dB against K of 11.58 dB, the same hot term as at
+  slow_hot (Detector offset against the readings). The next worst is fs_hot,
+  1.36 dB.
+* The tightest other figures are S21 of 11.18 dB at ff_hot, S11 of
+  -8.38 dB at ff_1v62_cold and S22 of -11.75 dB at ff_hot and ff_1v98_hot.
+* The slowest reading settles in 153.3 ns at slow_hot_high, the one case
+  above the plan's 150 ns aim.
+* Noise figure misses the 4.0 dB stretch aim, which CI judges at tt only, at
+  fs_hot (4.39 dB), slow_hot_high (4.31 dB), ss_1v98_hot (4.20 dB) and
+  tt_1v62_hot (4.06 dB).
+
+The first scratch-deck crossings (copies of the benches with the corner
+header replaced, before ``make crossings`` existed) gave VG1 8.6 mV above its
+tap at tt and 8.8 mV at ff, 120 C and 1.98 V, against the 5 mV budget. The
+five-transistor OTA's diode-side drain moves about 0.8 V between cold at low
+supply and hot at high supply, and 35 dB of loop gain leaves about 12 mV of
+spread. No crossing of the plan held that case, and the OTA was mended for
+it later (VG1 at hot and high supply, below).
 
 Capacitor corner of the estimate
 --------------------------------
@@ -1139,7 +1148,9 @@ lower level as well as the LNA's compression, which at slow_hot is
 left between slow_hot and tt. It was not found by substitution. The likely
 candidate, untested, is the MIM's cap-low corner at slow_hot through the
 MIM's share of the divider, which an ideal C_N held at its tt value does
-not follow.
+not follow. The figures of this note are from those runs, and the table in
+``doc/substitutions.rst`` now holds a later run on the redesigned detector
+(Detector offset against the readings).
 
 Test paths sized
 ----------------
@@ -1223,9 +1234,105 @@ the shorter holds left it alone. The function bench keeps reltol 1e-3 at
 20 ps: its rows are the transient gain and the settling times, which were
 not shown converged in step (listed in ``signoff/pending``).
 
-The estimate bench now holds five readings for 350 ns each (no tone, A,
+The estimate bench holds five readings for 300 ns each (no tone, A,
 A and B with the tone 10 dB lower, B), and saves only the nodes its figures
 use. It prints S21 with TEST high beside the normal-mode S21, the
 offset-free estimate and the estimate at the lower tone. The junction
 netlists merge identical parallel fingers, and together these took a
 seedless estimate run at tt from 388 to 93 CPU seconds on a loaded machine.
+
+Detector offset against the readings
+------------------------------------
+
+Both readings carry the detector's no-tone offset d, the difference of the
+follower and its replica. The estimate takes (20/p) log10 of their ratio,
+so for small d it moves by about 4.4 (d/V_B - d/V_A) dB at p = 1.96. V_B is
+the smaller reading, so d/V_B sets the budget: a 1.5 dB limit that already
+holds the 0.31 dB oxide term and the systematic error leaves room for d of
+about a fifth of V_B.
+
+On the design of a4f8ec8 the offset bench's 100 samples at tt read -2.95 to
++3.35 mV (1.22 mV rms), while V_B was 5.8 mV at tt and about 2.7 mV at
+slow_hot. The locked row's seeds 1 to 8 happen to draw small offsets, so
+CI passed, but the estimate bench run unchanged at the widest seeds (``make
+seeds`` on c56ee31, then ``doc/seeds.rst``) missed the limit at tt, slow_hot
+and slow_cold, up to 2.52 dB at tt. At slow_hot seed 98 left both readings
+negative and gave no estimate. The offset bench now runs 100 samples in CI
+and ``make seeds`` runs the estimate at the widest seeds.
+
+We changed both sides of the ratio and kept the structure of the test mode.
+
+Readings raised
+  The tone is now -4 dBm available from 50 ohm, 6 dB up, which doubles the
+  drive of reading B. C_A went from 4 units to 2, so RFIN still sees about
+  -30 dBm in reading A, and C_T went from 6 units to 12, which brings reading
+  A up with reading B, so K moved only from 11.41 to 11.58 dB. C_T's branch
+  also loads DIN in reading B through the path T shunt and takes back part
+  of the gain. The path T switches doubled with C_T (xst w = 160, xht
+  w = 64) to keep their share of its branch. The centre reading rose by about 1.5 times at every corner, from 5.8, 2.8,
+  6.6 and 12.4 mV to 8.8, 4.3, 10.2 and 18.9 mV at tt, slow_hot, slow_cold
+  and fast_cold (detector_law bench, clean-clone runs of 2d8bfdf and
+  37bdd2f).
+
+Offset cut
+  The replica is now eight halves of w = 10, four times the follower, and
+  each half has its own sink, so it runs at the follower's current density
+  and its gate-source voltage matches. Its threshold mismatch halves, and
+  the offset's threshold share to 0.79 of that of equal sides. The sinks went
+  from w = 1, l = 8 to w = 12, l = 4, six times the area, because a sink's
+  relative current error reaches the reading times the follower's Id/gm of
+  54 mV. The layout puts the ten halves in one row, R R R R F F R R R R, with
+  each sink under its half.
+
+Sink reference on VDD
+  With eleven w = 12, l = 4 gates, about 4 pF hung on the sink diode, which
+  charged through the 68 kohm reference resistor from the switched supply at
+  every enable and held the slowest reading outside 1% for 213 ns in a
+  scratch function run. The resistor now hangs from VDD, so the sink gates
+  stay charged in normal mode, at a cost of about 0.03 mW.
+
+K is now taken from the readings less the no-tone reading (k_db of the
+estimate bench), so the 8 seeds' own offsets do not move it.
+
+The offset bench's 100 samples at tt now read -2.59 to +2.81 mV, 1.03 mV
+rms against 1.22 mV before, so the offset against the centre
+reading went from 0.21 to 0.12 at tt and from 0.44 to 0.24 at slow_hot. In
+the clean-clone run of commit 37bdd2f the locked row's 8 seeds read 0.37 to
+0.85, 0.78 to 1.06, 0.33 to 0.85 and 0.34 to 0.68 dB at tt, slow_hot,
+slow_cold and fast_cold, the oxide's 0.31 dB included. The offset-free
+estimate's systematic part (error less the oxide term) is 0.00 to 0.04,
+0.54 to 0.59, 0.02 to 0.09 and 0.10 to 0.24 dB there, so slow_hot still
+carries about half a dB that is not the offset (Error of the gain estimate
+by term). ``make seeds`` on commit 37bdd2f runs the estimate at
+the 11 seeds of ``frontend/seeds.py`` at the four CI corners
+(``doc/seeds.rst``). The six seeds that drew the widest offsets on the
+design of a4f8ec8 draw -0.70 to +1.54 mV at tt on this one, since a seed's draw
+follows the netlist's devices, and meet the limit everywhere, 0.95 dB worst
+(slow_hot, seed 98). Of the five widest seeds of the present design, seed
+39 (-2.59 mV at tt, -2.43 mV at slow_hot) misses at slow_hot with 1.64 dB.
+Every other seed and corner is met, 1.29 dB worst (slow_cold, seed 39).
+The rows that held before still hold at every corner where they held. The
+paths bench at the four corners on commit 37bdd2f gives spreads
+of 0.041 dB for path A, 0.046 dB for path T, 0.191 dB for path B and
+0.072 dB for the reading ratio, as before the change.
+
+To fit CI in 120 CPU minutes with the longer decks, the estimate bench
+holds each reading for 300 ns instead of 350 ns (its slowest reading at the
+CI corners settles in 159.4 ns, at slow_cold), the function bench runs on
+KLU, which took it from about 490 to 350 CPU seconds at tt, and the detector_offset row
+runs its 100 samples at tt only. The model_detector deck runs on KLU too.
+
+What is left at slow_hot is a systematic 0.55 dB that the offset then
+magnifies, because both readings there are only about 4 mV. For seed 39 the
+offset-free estimate is 0.59 dB under S21, and the offset of -2.43 mV adds
+0.74 dB more. The systematic term sits in reading A's path. S21 with TEST
+high falls 0.64 dB under the normal-mode S21 at slow_hot against 0.26 dB at
+tt, and with path T's series switch held off (its gate on 0 V) the fall is
+0.21 and 0.23 dB (scratch AC runs of the estimate deck at seed 19). C_T made
+6 or 8 units in scratch copies of the extracted injector left the slow_hot
+less tt difference of k_db at 0.57 dB, against 0.55 dB at 12 units, and
+lowered reading A, so C_T stays at 12 units. The corner term of path T's
+tap is not explained yet, and the miss is listed in ``signoff/pending``.
+``make substitutions`` on commit 37bdd2f agrees: of the 0.58 dB between
+slow_hot and tt, ideal path switches take 0.28 dB, the largest single term,
+and 0.38 dB is left with every part ideal (``doc/substitutions.rst``).

@@ -10,7 +10,8 @@ from the second, V1 to V13 from the review of the first cut (Design review
 of the plan, section Review of the first cut), and W1 to W6 from the review
 of the drawn core (same document, section Review of the drawn core). W7 to
 W10 of that review concern the detector's redesign and are not in this
-table yet. A
+table yet. D1 comes from mismatch runs at wider seeds than the locked
+row's. A
 bench named here is in ``signoff/lna.toml``; "every corner" means tt,
 slow_hot, slow_cold and fast_cold.
 
@@ -313,7 +314,7 @@ slow_hot, slow_cold and fast_cold.
      - CI did not fit a two-core machine: 202 CPU minutes, 122 of them in
        the estimate bench.
      - serious
-     - 350 ns holds, only the figures' nodes saved, parallel extracted
+     - 300 ns holds, only the figures' nodes saved, parallel extracted
        fingers merged into one instance, and KLU. The whole CI's CPU time
        is measured with ``time`` on the clean-clone run and written in the
        README beside it.
@@ -332,3 +333,10 @@ slow_hot, slow_cold and fast_cold.
        beside the normal-mode S21 at every corner.
      - paths bench at every corner, estimate bench (``s21_test_db``),
        ``tests/test_paths.py``, ``doc/substitutions.rst``
+   * - D1
+     - Seeds with the widest detector offsets, -2.95 to +3.35 mV over 100,
+       missed the estimate by up to 2.5 dB.
+     - serious
+     - Tone at -4 dBm, C_T doubled, replica four times the follower,
+       longer sinks (Design notes, Detector offset against the readings).
+     - detector_offset row, ``make seeds``
