@@ -1331,8 +1331,10 @@ tt, and with path T's series switch held off (its gate on 0 V) the fall is
 0.21 and 0.23 dB (scratch AC runs of the estimate deck at seed 19). C_T made
 6 or 8 units in scratch copies of the extracted injector left the slow_hot
 less tt difference of k_db at 0.57 dB, against 0.55 dB at 12 units, and
-lowered reading A, so C_T stays at 12 units. The corner term of path T's
-tap is not explained yet, and the miss is listed in ``signoff/pending``.
+lowered reading A, so C_T stays at 12 units. Path T's series switch at
+w = 80 or 40 instead of 160 left the slow_hot less tt fall of S21 with TEST
+high at 0.37 and 0.33 dB, against 0.38 dB at w = 160 (same scratch runs),
+so it stays too. The corner term of path T's tap is not explained yet, and the miss is listed in ``signoff/pending``.
 ``make substitutions`` on commit 37bdd2f agrees: of the 0.58 dB between
 slow_hot and tt, ideal path switches take 0.28 dB, the largest single term,
 and 0.38 dB is left with every part ideal (``doc/substitutions.rst``).
