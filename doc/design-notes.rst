@@ -1334,7 +1334,17 @@ less tt difference of k_db at 0.57 dB, against 0.55 dB at 12 units, and
 lowered reading A, so C_T stays at 12 units. Path T's series switch at
 w = 80 or 40 instead of 160 left the slow_hot less tt fall of S21 with TEST
 high at 0.37 and 0.33 dB, against 0.38 dB at w = 160 (same scratch runs),
-so it stays too. The corner term of path T's tap is not explained yet, and the miss is listed in ``signoff/pending``.
+so it stays too. The two series switches share sel_a, so their gates
+tie RFOUT and RFIN together through the decoder's output, whose impedance
+follows the corner. With xst's gate on an ideal supply instead, S21 with
+TEST high fell a further 0.62 dB at tt. A 10 kohm resistor in series with every switch gate cut
+the slow_hot less tt fall to 0.22 dB, but it raised the tt fall from 0.26 to
+0.57 dB and with it K, which leaves the readings' ratio at slow_hot further
+from one. Seed 39 at slow_hot then read about 1.81 dB, with K estimated
+from seed 19 at tt (scratch estimate runs), so the resistors were not kept.
+The offset cancels where the two readings are equal. The offset-free ratio
+V_A/V_B is 0.91 at slow_hot and 0.79 at ff_hot, while at tt, where V_B is
+8.8 mV, it is 2.4. The corner term of path T's tap is not explained yet, and the miss is listed in ``signoff/pending``.
 ``make substitutions`` on commit 37bdd2f agrees: of the 0.58 dB between
 slow_hot and tt, ideal path switches take 0.28 dB, the largest single term,
 and 0.38 dB is left with every part ideal (``doc/substitutions.rst``).
