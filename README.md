@@ -32,8 +32,11 @@ which ran `signoff run` on each configuration in `signoff/` and ended with
 SIGNOFF PASS for each and exit status 0. That run took 17.6 minutes on 8
 cores, which it shared with crossing and seed runs at low priority, and 108.8
 CPU minutes (user 107.6 and system 1.2, from `time`), against CI's 120 CPU
-minutes. In that run the four drawn leaves (rf_pair, bias_ota, injector_caps,
-envelope_detector) are simulated from their extracted netlists with
+minutes. A second clean-clone run, on commit 12d72d3, where only the
+documents, `signoff/pending` and the seed table's text had changed, gave the
+same figures and verdicts in 16.5 minutes and 97.3 CPU minutes (user 96.3
+and system 1.1) on an otherwise idle machine. In the first run the four
+drawn leaves (rf_pair, bias_ota, injector_caps, envelope_detector) are simulated from their extracted netlists with
 capacitance, and the routed decoder's kit cells, replica_mirror, the coils and
 the rest of each top-level subcircuit from their schematics, so each figure is
 marked "extracted leaves". signoff itself labels these rows "on the
