@@ -315,10 +315,10 @@ on this design.
      - extracted
 
 The gain estimate meets the specification at every corner, 1.06 dB worst at
-slow_hot with the oxide's 0.31 dB included. At the 11 seeds of ``make seeds`` (``doc/seeds.rst``, commit 37bdd2f),
-chosen for their wide detector offsets, 43 of the 44 cases are met, and
-seed 39 misses at slow_hot with 1.64 dB (offset -2.43 mV there). The detector reading
-still misses the plan's 20 mV at every corner (4.3 mV at slow_hot), and
+slow_hot with the oxide's 0.31 dB included. At the 11 seeds of ``make
+seeds`` (``doc/seeds.rst``, commit 37bdd2f), chosen for their wide detector
+offsets, 43 of the 44 cases are met, and seed 39 misses at slow_hot with
+1.64 dB (offset -2.43 mV there). The detector reading still misses the plan's 20 mV at every corner (4.3 mV at slow_hot), and
 the estimate misses at one of the 18 crossings of ``make crossings`` (ff_hot,
 1.71 dB). Each open item is listed in ``signoff/pending``.
 

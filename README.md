@@ -86,12 +86,14 @@ logic_bench), replica_top_tenfold (caught by s21) and dummy_gate_floating
 The estimate is met at every corner, 1.06 dB worst at slow_hot, with the
 oxide's 0.31 dB included. The detector's no-tone offset over 100 mismatch
 seeds at tt reads -2.59 to +2.81 mV (1.03 mV standard deviation), against a
-centre reading of 8.8 mV at tt and 4.3 mV at slow_hot. `make seeds` on the same commit runs the estimate at
-11 listed seeds at the four CI corners (`doc/seeds.rst`). 43 of the 44
-cases are met, and seed 39, the widest offset of the 100 (-2.43 mV at
-slow_hot), misses at slow_hot with 1.64 dB. At the 18 crossings of
-`make crossings` (`doc/crossings.rst`, commit 37bdd2f) every row is met but
-the estimate at ff_hot (ff, 120 C, 1.62 V, passives low), 1.71 dB.
+centre reading of 8.8 mV at tt and 4.3 mV at slow_hot. `make seeds` on the
+same commit runs the estimate at 11 listed seeds at the four CI corners
+(`doc/seeds.rst`). 43 of the 44 cases are met, and seed 39, the widest
+offset of the 100 (-2.43 mV at slow_hot), misses at slow_hot with 1.64 dB.
+At the 18 crossings of `make crossings` (`doc/crossings.rst`, commit
+37bdd2f) every limit is met but the estimate at ff_hot (ff, 120 C, 1.62 V,
+passives low), 1.71 dB, and noise figure misses its 4.0 dB stretch aim at
+four hot crossings.
 The offset-free estimate's systematic part is 0.54 to 0.59 dB at slow_hot
 against the plan's 0.5 dB, and the centre reading misses the plan's 20 mV
 at every corner. Each open item is listed with its reason in `signoff/pending`.
