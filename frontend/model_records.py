@@ -302,6 +302,8 @@ def document(corners, temperature, supply, linearity_dbm, commit):
 
 
 def main():
+    # named before any output is written, since the plots are tracked files
+    commit = git_commit()
     if "--reuse" not in sys.argv[1:]:
         run_all()
     corners = by_corner(model_points("corners"))
@@ -316,7 +318,7 @@ def main():
     plot_sweep(supply, "vdd_v", "VDD (V)", "Model over supply, tt, 27 C, extracted leaves", "doc/model_supply.png")
     plot_estimate(corners, "doc/model_estimate.png")
     with open(DOCUMENT, "w") as handle:
-        handle.write(document(corners, temperature, supply, linearity_dbm, git_commit()))
+        handle.write(document(corners, temperature, supply, linearity_dbm, commit))
 
 
 if __name__ == "__main__":
