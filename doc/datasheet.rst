@@ -149,11 +149,9 @@ of each corner sit at the extreme that hurts its figures most.
 
 Every figure in this table comes from one run, ``.ci/run`` on a clean clone
 of commit 37bdd2f, unless it is marked model. The model's rows come from
-``make records`` on commit d1e6c84, an earlier design without the output
-L-match, the redrawn pair, the sized test paths and the present bias OTA,
-and were not taken again; the model_agreement rows of the same clean-clone
-run put the model's S21 within 0.090 dB of the transistors' at every corner
-on this design.
+``make records`` on commit 25ecf2e, whose circuits are those of the
+clean-clone run, and the model_agreement rows of that run put the model's
+S21 within 0.090 dB of the transistors' at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +173,10 @@ on this design.
      - extracted
    * - S21 at 2.45 GHz (dB)
      -
-     - 15.43
-     - 11.15
-     - 15.68
-     - 18.36
+     - 15.53
+     - 11.84
+     - 16.28
+     - 17.33
      - model
    * - Worst S11, 2.40 to 2.50 GHz (dB)
      - at most -8
@@ -210,10 +208,10 @@ on this design.
      - extracted
    * - Worst noise figure, 2.40 to 2.50 GHz (dB)
      -
-     - 2.82
-     - 4.53
-     - 2.58
-     - 1.94
+     - 2.77
+     - 4.36
+     - 2.59
+     - 1.89
      - model
    * - IIP3 (dBm)
      - at least -10 (stretch)
@@ -224,10 +222,10 @@ on this design.
      - extracted
    * - IIP3 (dBm)
      -
-     - -15.8
-     - -13.3
-     - -18.4
-     - -16.9
+     - -9.3
+     - -7.4
+     - -12.4
+     - -9.6
      - model
    * - Gain change, -20 to 120 C (dB)
      - at most 2.5
@@ -344,7 +342,7 @@ S21 and supply current over temperature at typical process and supply
 
 Model S21, noise figure and IIP3 from -20 to 120 C at typical process and
 supply, with the transistor S21 at each point (model, ``make records`` on
-commit d1e6c84). ``doc/model_records.rst`` has the tables, the supply sweep
+commit 25ecf2e). ``doc/model_records.rst`` has the tables, the supply sweep
 and the estimate's error over offset and oxide spread.
 
 .. image:: readings.png
@@ -389,9 +387,8 @@ can't be estimated and should be retested or binned.
 
 The tester's error budget adds 0.31 dB for a 3.6% spread of C_N's gate
 oxide, which the kit's corners do not vary. That is the shift of an all-oxide
-shunt. The model's divider equation (``make records`` on commit d1e6c84)
-puts the present shunt at 57% oxide and
-the shift at 0.14 dB.
+shunt. The model's divider equation puts the shift at 0.14 dB at tt and
+0.15 dB at slow_hot (``make records`` on commit 25ecf2e).
 
 For an integrator
 -----------------

@@ -1049,9 +1049,9 @@ Behavioural model
 
 ``frontend/model.py`` takes its parameters from the model bench's block
 simulations at the same corner and agrees with the transistor S21 within
-0.010 dB at every CI corner (``doc/model_records.rst``, ``make records`` on
-commit d1e6c84). The figures below come from the model bench's tt runs on
-the commits before it. Three things were learnt on the way.
+0.090 dB at every CI corner (``doc/model_records.rst``, ``make records`` on
+commit 25ecf2e). The figures below come from the model bench's tt runs on
+earlier designs. Three things were learnt on the way.
 
 * The stack is not a cascade of independent stages. The 3.1 pF bypass leaves
   the middle node at 0.45 of d1, where an ideal bypass would give 6.2 dB more
