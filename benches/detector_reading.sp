@@ -1,5 +1,8 @@
 * detector_reading: envelope_detector alone, no tone and then a centre-level tone at din
-.param tone_amplitude=56.5m
+* The tone sets din to about 16.5 mV, din's amplitude at the centre level in reading B at tt
+* (model_detector bench at -5.5 and -2.5 dBm, 13.8 and 19.5 mV, in the clean-clone
+* run of commit 12d72d3).
+.param tone_amplitude=53.6m
 .param tone_start=600n
 
 xdut din vdb det detref en en_b vdd 0 envelope_detector

@@ -25,9 +25,10 @@ xcomp en_b din sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * sink reference
 * The sinks take their gate from this local diode and never from vdb. Their gate charge
 * would otherwise kick vdb at every enable.
-* Fed from vdd, not the switched supply: the eleven sink gates hold about 4 pF, which through
-* this resistor took over 200 ns to charge at each enable. The diode and sink gates stay
-* charged in normal mode, at about 0.03 mW.
+* Fed from vdd, not the switched supply: the eleven sink gates (528 um2) charged through this
+* resistor at each enable, and the slowest reading at slow_hot took 212.6 ns against 134.1 ns
+* from vdd (schematic detector in the function deck). The diode and sink gates stay charged in
+* normal mode, at about 0.03 mW.
 * About 68 kohm sets 15.6 uA a sink at tt (operating point). The follower stays in weak
 * inversion, with Id/gm of 54 mV.
 * Drawn as four equal segments in series, folded to fit the leaf.

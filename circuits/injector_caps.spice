@@ -7,8 +7,9 @@ xa1 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xa2 tone a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * C_T, path T node to din, 12 units, so din takes more of rfout in reading A and the readings
-* stand further above the detector's offset; K is unchanged, since din's load grows alike in
-* both readings
+* stand further above the detector's offset. In reading B the path T shunt grounds this branch
+* and it loads din, so K follows C_T closely (0.8 dB a unit from 8 to 12 units
+* in scratch runs of the estimate deck) and C_A's halving.
 xt1 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt2 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xt3 t din sky130_fd_pr__cap_mim_m3_1 w=4 l=4

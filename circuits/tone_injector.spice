@@ -5,17 +5,17 @@
 xcaps tone a t n m din vdd vss injector_caps
 
 * path A, tone into rfin
-* 16 ohm at tt, 25 ohm at slow_hot and 10 ohm at fast_cold, in series with C_A's 950 ohm. With
-* C_A at twice its size (450 ohm), w = 10 (80 to 125 ohm) moved the injected current by 0.43 dB
-* over the corners, and w = 48 by 0.05 dB. Wider costs S11 at fast_cold through the off-state load on rfin, which takes the
-* three-stripe side for that reason.
+* 16 ohm at tt, 25 ohm at slow_hot and 10 ohm at fast_cold, in series with C_A's 950 ohm.
+* With C_A at twice its size (450 ohm), w = 10 (80 to 125 ohm) moved the injected current by
+* 0.43 dB over the corners, and w = 48 by 0.05 dB. Wider costs S11 at fast_cold through the
+* off-state load on rfin, which takes the three-stripe side for that reason.
 xsa rfin sel_a a vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 * holds a at 0 V in reading B, where it sets TONE's load through C_A
 * At w = 4 (about 200 ohm) TONE's load differed between the readings by 0.09 dB over the corners.
 xha a sel_a_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * path T, rfout into din
-* About 5 ohm at tt, in series with C_T's branch of about 160 ohm. The division moves with the
+* About 4 ohm at tt and 6 ohm at slow_hot, against C_T's 160 ohm. The division moves with the
 * square of the switch's share of that branch: 0.60 dB over the corners at w = 10, 0.12 dB at
 * w = 32 and 0.05 dB at w = 80 with C_T at half its size, so the width doubled with C_T.
 xst rfout sel_a t vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38

@@ -858,9 +858,9 @@ envelope_detector
   is four 24.5 um segments folded beside the diode. The preamp sits above
   the follower halves, so pout runs straight down to their gates, with the
   replica's filter resistor (two 15 um segments) and its cap beside it. The
-  leaf reads 9.39 mV at tt, 6.15 mV at slow_hot and 15.56 mV at fast_cold
+  leaf reads 8.48 mV at tt, 5.55 mV at slow_hot and 14.08 mV at fast_cold
   at the centre level (``detector_reading`` bench, in the leaf's
-  ``signoff run`` on commit 6d69c0e), and senseref carries 91 fF of wiring
+  ``signoff run`` of the README's clean-clone run), and senseref carries 91 fF of wiring
   against 41 fF on sense, both small beside the 0.47 pF holds. The kit's
   res_high_po generator draws only its fixed widths (0.35 to 5.73 um), so the
   0.5, 1 and 2 um resistors are drawn by opening the generator's width
@@ -1253,7 +1253,8 @@ about a fifth of V_B.
 
 On the design of a4f8ec8 the offset bench's 100 samples at tt read -2.95 to
 +3.35 mV (1.22 mV rms), while V_B was 5.8 mV at tt and about 2.7 mV at
-slow_hot. The locked row's seeds 1 to 8 happen to draw small offsets, so
+slow_hot (detector_law bench in the clean-clone run of 2d8bfdf, and ``make
+seeds`` on c56ee31). The locked row's seeds 1 to 8 happen to draw small offsets, so
 CI passed, but the estimate bench run unchanged at the widest seeds (``make
 seeds`` on c56ee31, then ``doc/seeds.rst``) missed the limit at tt, slow_hot
 and slow_cold, up to 2.52 dB at tt. At slow_hot seed 98 left both readings
@@ -1285,11 +1286,14 @@ Offset cut
   each sink under its half.
 
 Sink reference on VDD
-  With eleven w = 12, l = 4 gates, about 4 pF hung on the sink diode, which
-  charged through the 68 kohm reference resistor from the switched supply at
-  every enable and held the slowest reading outside 1% for 213 ns in a
-  scratch function run. The resistor now hangs from VDD, so the sink gates
-  stay charged in normal mode, at a cost of about 0.03 mW.
+  With eleven w = 12, l = 4 gates (528 um2) on the sink diode, fed through
+  the 68 kohm reference resistor from the switched supply, the gates charged
+  at every enable. The slowest reading at slow_hot then took 212.6 ns and
+  the readings entered from off 204.4 and 208.7 ns, against the 200 ns
+  limit. Fed from VDD they take 134.1, 123.5 and 132.8 ns (function bench at
+  slow_hot with the detector's schematic, scratch copies of commit 2faaed0).
+  The sink gates now stay charged in normal mode, at a cost of about
+  0.03 mW.
 
 K is now taken from the readings less the no-tone reading (k_db of the
 estimate bench), so the 8 seeds' own offsets do not move it.
@@ -1316,11 +1320,26 @@ paths bench at the four corners on commit 37bdd2f gives spreads
 of 0.041 dB for path A, 0.046 dB for path T, 0.191 dB for path B and
 0.072 dB for the reading ratio, as before the change.
 
-To fit CI in 120 CPU minutes with the longer decks, the estimate bench
+To keep CI within 120 CPU minutes with the longer decks, the estimate bench
 holds each reading for 300 ns instead of 350 ns (its slowest reading at the
-CI corners settles in 159.4 ns, at slow_cold), the function bench runs on
-KLU, which took it from about 490 to 350 CPU seconds at tt, and the detector_offset row
-runs its 100 samples at tt only. The model_detector deck runs on KLU too.
+CI corners settles in 159.4 ns, at slow_cold), and the function and
+model_detector decks run on KLU. KLU takes the function deck at tt in 337
+CPU seconds against 367 with the default solver (scratch copies of commit
+2faaed0). For a while the detector_offset row ran at tt only to save CPU,
+which narrowed a gate, so it runs at all four CI corners again.
+
+Leaf fixture at the centre level
+  The detector leaf's fixture first drove din to 17.3 mV at tt, 5% above
+  din's 16.5 mV at the centre level in the whole circuit (model_detector
+  bench), so the leaf's row read 6.15 mV at slow_hot (clean-clone run of
+  37bdd2f) against the 5 mV limit, where the centre level gives 5.55 mV.
+  The fixture's tone is now set from the model_detector bench's din
+  amplitude.
+
+Commit named after the plots
+  ``make records`` named its commit after writing its plots, which are
+  tracked files, so every record called itself uncommitted. It now names
+  the commit before any run or output.
 
 What is left at slow_hot is a systematic 0.55 dB that the offset then
 magnifies, because both readings there are only about 4 mV. For seed 39 the

@@ -334,9 +334,9 @@ slow_hot, slow_cold and fast_cold.
      - paths bench at every corner, estimate bench (``s21_test_db``),
        ``tests/test_paths.py``, ``doc/substitutions.rst``
    * - D1
-     - Seeds with the widest detector offsets, -2.95 to +3.35 mV over 100,
-       missed the estimate by up to 2.5 dB.
+     - On a4f8ec8, seeds with the widest detector offsets, -2.95 to
+       +3.35 mV over 100, missed the estimate by up to 2.5 dB.
      - serious
-     - Tone at -4 dBm, C_T doubled, replica four times the follower,
-       longer sinks (Design notes, Detector offset against the readings).
+     - Tone at -4 dBm, C_T doubled, four-times replica, longer sinks
+       (Design notes).
      - detector_offset row, ``make seeds``
