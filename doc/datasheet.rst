@@ -148,7 +148,7 @@ of each corner sit at the extreme that hurts its figures most.
      - high
 
 Every figure in this table comes from one run, ``.ci/run`` on a clean clone
-of commit 37bdd2f, unless it is marked model. The model's rows come from
+of commit 824509c, unless it is marked model. The model's rows come from
 ``make records`` on commit 25ecf2e, whose circuits are those of the
 clean-clone run, and the model_agreement rows of that run put the model's
 S21 within 0.090 dB of the transistors' at every corner.
@@ -255,12 +255,12 @@ S21 within 0.090 dB of the transistors' at every corner.
      - 0.85
      - 0.68
      - extracted
-   * - Detector offset, 100 seeds at tt (mV)
+   * - Detector offset, 100 seeds (mV)
      - -5 to +5
      - -2.59 to +2.81
-     -
-     -
-     -
+     - -2.43 to +2.69
+     - -2.60 to +2.81
+     - -2.64 to +2.85
      - extracted
    * - Transient gain (dB)
      - at least 9
@@ -380,9 +380,10 @@ around the centre level, and K holds the capacitor unit counts, C_N, the
 detector's conversion gain cancels in the ratio, while its offset and the
 departure from square law do not. The no-tone offset, which both readings
 carry, spreads -2.59 to +2.81 mV over 100 mismatch seeds at tt (1.03 mV
-standard deviation, the offset bench in the same clean-clone run), while the
+standard deviation, the offset bench in the clean-clone run of 824509c, and
+within -2.64 to +2.85 mV at every CI corner), while the
 smallest reading of the 8 seeds at the CI corners is 2.56 mV (reading A at
-slow_hot). Both readings must be positive, and a die whose readings are not
+slow_hot, same run). Both readings must be positive, and a die whose readings are not
 can't be estimated and should be retested or binned.
 
 The tester's error budget adds 0.31 dB for a 3.6% spread of C_N's gate

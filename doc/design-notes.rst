@@ -860,7 +860,7 @@ envelope_detector
   replica's filter resistor (two 15 um segments) and its cap beside it. The
   leaf reads 8.48 mV at tt, 5.55 mV at slow_hot and 14.08 mV at fast_cold
   at the centre level (``detector_reading`` bench, in the leaf's
-  ``signoff run`` of the README's clean-clone run), and senseref carries 91 fF of wiring
+  ``signoff run`` of the clean-clone run of 824509c), and senseref carries 91 fF of wiring
   against 41 fF on sense, both small beside the 0.47 pF holds. The kit's
   res_high_po generator draws only its fixed widths (0.35 to 5.73 um), so the
   0.5, 1 and 2 um resistors are drawn by opening the generator's width
@@ -1326,7 +1326,10 @@ CI corners settles in 159.4 ns, at slow_cold), and the function and
 model_detector decks run on KLU. KLU takes the function deck at tt in 337
 CPU seconds against 367 with the default solver (scratch copies of commit
 2faaed0). For a while the detector_offset row ran at tt only to save CPU,
-which narrowed a gate, so it runs at all four CI corners again.
+which narrowed a gate, so it runs at all four CI corners again. There its
+100 samples read -2.59 to +2.81, -2.43 to +2.69, -2.60 to +2.81 and -2.64
+to +2.85 mV at tt, slow_hot, slow_cold and fast_cold (clean-clone run of
+824509c, 95.5 CPU minutes for the whole CI).
 
 Leaf fixture at the centre level
   The detector leaf's fixture first drove din to 17.3 mV at tt, 5% above

@@ -27,17 +27,16 @@ TEST, EN --> [ test_control ] --> core, detector and path enables
 ## Results
 
 Every figure below comes from one whole run, `.ci/run` on a clean clone of
-commit 37bdd2f beside a copy of shared/ with an empty HOME (2026-12-25),
+commit 824509c beside a copy of shared/ with an empty HOME (2026-12-25),
 which ran `signoff run` on each configuration in `signoff/` and ended with
-SIGNOFF PASS for each and exit status 0. That run took 17.6 minutes on 8
-cores, which it shared with crossing and seed runs at low priority, and 108.8
-CPU minutes (user 107.6 and system 1.2, from `time`), against CI's 120 CPU
-minutes. A second clean-clone run, on commit 12d72d3, where only the
-documents, `signoff/pending` and the seed table's text had changed, gave the
-same figures and verdicts in 16.5 minutes and 97.3 CPU minutes (user 96.3
-and system 1.1) on an otherwise idle machine. In the first run the four
-drawn leaves (rf_pair, bias_ota, injector_caps, envelope_detector) are simulated from their extracted netlists with
-capacitance, and the routed decoder's kit cells, replica_mirror, the coils and
+SIGNOFF PASS for each and exit status 0. That run took 16.0 minutes on 8
+cores and 95.5 CPU minutes (user 94.0 and system 1.5, from `time`), against
+CI's 120 CPU minutes. The earlier clean-clone run of commit 37bdd2f, named
+below for the runs made beside it, gave the same figures but for the
+detector offset row, which then ran at tt alone, in 108.8 CPU minutes on a
+machine it shared with crossing and seed runs. In these runs the four
+drawn leaves (rf_pair, bias_ota, injector_caps, envelope_detector) are
+simulated from their extracted netlists with capacitance, and the routed decoder's kit cells, replica_mirror, the coils and
 the rest of each top-level subcircuit from their schematics, so each figure is
 marked "extracted leaves". signoff itself labels these rows "on the
 schematic", because not every subcircuit has a layout. The estimate rows are
@@ -56,7 +55,7 @@ the crossings outside CI are in `doc/crossings.rst`.
 | Supply current change, -20 to 120 C (%) | at most 15 | 13.4 |  |  |  | extracted leaves | met |
 | Power, test mode off (mW) | at most 11.5 | 10.01 |  |  |  | extracted leaves | met |
 | Gain estimate error (dB) | at most 1.5 | 0.85 | 1.06 | 0.85 | 0.68 | extracted leaves | met |
-| Detector offset, 100 seeds (mV) | -5 to +5 | -2.59 to +2.81 |  |  |  | extracted leaves | met |
+| Detector offset, 100 seeds (mV) | -5 to +5 | -2.59 to +2.81 | -2.43 to +2.69 | -2.60 to +2.81 | -2.64 to +2.85 | extracted leaves | met |
 | Transient gain (dB) | at least 9 | 15.23 | 11.50 | 15.96 | 17.02 | extracted leaves | met |
 | Slowest reading settling (ns) | at most 200 | 106.9 | 143.8 | 118.3 | 98.7 | extracted leaves | met |
 | Reading A entered from off (ns) | at most 200 | 104.7 | 142.6 | 103.0 | 98.0 | extracted leaves | met |
@@ -103,7 +102,8 @@ at every corner. Each open item is listed with its reason in `signoff/pending`.
 ![Detector readings through the modes at tt](doc/readings.png)
 
 `make plots` drew the two plots above, and the S-parameter and noise figure
-plots of the datasheet, from the records of the same run (commit 37bdd2f).
+plots of the datasheet, from the records of the clean-clone run of commit
+37bdd2f.
 
 ![Drawn core leaves](doc/core_layout.png)
 
